@@ -1,0 +1,81 @@
+* godtsc trim DAC: imaster at every code into the tsc_bias master diode
+.param code=13
+.param bit4={floor(code/16)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+
+vdd vdd 0 {vdd}
+
+* PTAT reference, 1 uA at 27 C, 100 MOhm output resistance
+biref 0 iref i={1e-6*(temper+273.15)/300.15}
+rref iref 0 100meg
+vmeter_ref iref dac_iref 0
+
+* static trim word through 10 kOhm
+vtrim4 trim4_src 0 {vdd*bit4}
+rtrim4 trim4_src trim4 10k
+vtrim3 trim3_src 0 {vdd*bit3}
+rtrim3 trim3_src trim3 10k
+vtrim2 trim2_src 0 {vdd*bit2}
+rtrim2 trim2_src trim2 10k
+vtrim1 trim1_src 0 {vdd*bit1}
+rtrim1 trim1_src trim1 10k
+vtrim0 trim0_src 0 {vdd*bit0}
+rtrim0 trim0_src trim0 10k
+
+xdac dac_iref trim4 trim3 trim2 trim1 trim0 imaster vdd 0 tsc_dac
+
+* load: the real bias block, its master diode carrying imaster
+vmeter_master master imaster 0
+xbias master vbn vcm vdd 0 tsc_bias
+
+.control
+set num_threads=1
+save i(vmeter_master) i(vmeter_ref)
+
+let current = vector(32)
+let reference = 0
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let current[k] = i(vmeter_master)
+  if k = 13
+    let reference = i(vmeter_ref)
+  end
+  let k = k + 1
+end
+
+* worst DNL against the end-point LSB, and monotonicity
+let lsb = (current[31] - current[0])/31
+let dnl_max = 0
+let monotonic = 1
+let k = 0
+while k < 31
+  let dnl = abs((current[k+1] - current[k])/lsb - 1)
+  if dnl > dnl_max
+    let dnl_max = dnl
+  end
+  if current[k+1] <= current[k]
+    let monotonic = 0
+  end
+  let k = k + 1
+end
+
+let span = current[31]/current[0]
+let default_ratio = current[13]/reference
+let imaster_default_ua = 1e6*current[13]
+let imaster_code0_ua = 1e6*current[0]
+let imaster_code31_ua = 1e6*current[31]
+echo "dac_dnl_max_lsb = $&dnl_max"
+echo "dac_span = $&span"
+echo "dac_default_ratio = $&default_ratio"
+echo "dac_monotonic = $&monotonic"
+echo "dac_imaster_default_ua = $&imaster_default_ua"
+echo "dac_imaster_code0_ua = $&imaster_code0_ua"
+echo "dac_imaster_code31_ua = $&imaster_code31_ua"
+.endc
+.end

@@ -1,0 +1,63 @@
+"""Trim bench: trim search at 27 C and 1.8 V, then a step fit with the code held at the run's supply and temperature."""
+
+import os
+import sys
+import time
+import warnings
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from godtsc import trim  # noqa: E402
+from godtsc.fit import FitError, fit_step  # noqa: E402
+from godtsc.spice import SimulationError, Testbench  # noqa: E402
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+
+
+def say(text):
+    # Every line with '=' on this command's output is read as a figure.
+    print(text.replace("=", " is "), file=sys.stderr, flush=True)
+
+
+def describe(code, fitted):
+    say(f"code {code}: fc {fitted.fc:.2f} Hz, Q {fitted.q:.3f}, gain {fitted.gain_db:+.3f} dB")
+
+
+def main():
+    warnings.showwarning = lambda message, category, *rest: say(f"{category.__name__}: {message}")
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Testbench.from_environment(ROOT)
+    started = time.monotonic()
+
+    found = trim.trim_biquad(bench, TRIM_TEMP, TRIM_VDD, report=describe)
+    untrimmed = found.measured[trim.DEFAULT_CODE]
+    if found.off_target:
+        say(f"trim ends at code {found.code} with fc {found.error_pct:+.2f} % from target, outside the 1 % window")
+
+    # code held at the run's own supply and temperature
+    if temp == TRIM_TEMP and vdd == TRIM_VDD:
+        held = found.record
+    else:
+        held = fit_step(*bench.step(found.code, temp, vdd))
+        say(f"held code {found.code} at {temp:g} C and {vdd:g} V")
+        describe(found.code, held)
+    say(f"{len(found.runs) + (held is not found.record)} runs in {time.monotonic() - started:.1f} s")
+
+    print(f"fc_error_pct = {found.error_pct:.4f}")
+    print(f"fc_drift_pct = {100.0 * (held.fc / found.fc - 1.0):.4f}")
+    print(f"q = {held.q:.4f}")
+    print(f"centre_gain_db = {held.gain_db:.4f}")
+    print(f"fc_untrimmed_error_pct = {100.0 * (untrimmed.fc / trim.TARGET_HZ - 1.0):.4f}")
+    print(f"trim_code = {found.code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, FitError, ValueError, KeyError, OSError) as error:
+        say(f"trim bench failed: {type(error).__name__} {error}")
+        sys.exit(1)

@@ -1,0 +1,100 @@
+Design review of the godtsc plan
+================================
+
+The plan was reviewed before design work by reading it against the specification, working concrete
+cases through it by hand and on small per-period numpy models. Nothing in the review was simulated
+at transistor level. A second reading of the plan found two more cases (S1 and S2). Every fix
+below is already in the circuit or the trim code, and the right-hand column names the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The held output lags c·(U1 + V1) by the output buffer's time constant. A fit whose numerator
+       is fixed at b·(z² − 1) takes that lag as Q and gain: at 1.2 µs it reads Q 2.95 and +1.9 dB
+       where the part has Q 1.99 and −0.1 dB, and trim then leaves fc 1.9% high.
+     - serious
+     - The fit keeps a free numerator (b2, b1, b0) and takes the output offset from samples before
+       the step. Each output buffer has at least 10 µS, and the summing node stays under 0.1 µs.
+     - pytest ``test_fit`` on lagged sequences (0.3 µs and 1.2 µs); the trim bench's centre gain
+       against the function bench's 1 kHz tone gain at tt.
+   * - R2
+     - A one-shot code predictor that assumes fc ∝ imaster corrects only 60% of the error, because
+       gm grows as I^0.6 at gm/ID ≈ 10. At ss with high capacitance it leaves fc 3.7 to 5.2% low.
+       There was no clamp, so a code of 33 wrapped to 1.
+     - serious
+     - Secant search on ln fc against ln(38 + code) from a slope of 0.6, stopping when two adjacent
+       codes bracket 1 kHz, clamped to 0 to 31, at most six runs. An end code more than 1% off is
+       reported as it is.
+     - pytest ``test_trim`` on plants with f0 = 857 Hz and 1160 Hz and on one that cannot reach
+       1 kHz; the trim bench at ss_cold and ff_hot.
+   * - R3
+     - With a span of 51 to 82 units the DAC cannot reach 1 kHz at the high-capacitance corner,
+       where the untrimmed fc is 830 to 886 Hz.
+     - serious
+     - imaster = (38 + code)/51 · iref, a current span of 1.82 and default code 13.
+     - the DAC bench at every corner (rows ``dac_span`` and ``dac_monotonic``); the trim bench at
+       ss_cold and ff_hot.
+   * - R4
+     - Regular-threshold transmission gates are below threshold near vcm at ss, 0 °C and 1.62 V.
+       The output switch into 3 pF then has a time constant near 10 µs.
+     - serious
+     - Low-threshold devices in every transmission gate. Their off-leakage at ff, 70 °C is counted
+       in the leak budget.
+     - the switch bench (on-conductance over vcm ± 150 mV, off-leakage); the thd and centre_gain
+       rows at ss_cold.
+   * - R5
+     - With the dump node at vcm, about 27 fF on the steering node of the first integrator leaks
+       0.0027 of the state a period, which costs 4.5% of Q.
+     - serious
+     - The dump node is held at U by a diode-connected transconductor whose other input is U, so the
+       phase-1 edge moves no charge that depends on U.
+     - the charge bench's leak a period; the q row.
+   * - R6
+     - One-finger dump loads run near the end of their range with a 20 mV tone at the centre.
+     - minor
+     - Each dump load has as many fingers as the transconductors it absorbs (9 and 6).
+     - the thd row.
+   * - R7
+     - A THD window that opens with the tone reads the start transient (−38 dBc for a linear filter).
+     - minor
+     - The tone runs 100 periods before the window opens.
+     - pytest ``test_spectrum`` on a tone through the reference H(z) and on a known harmonic.
+   * - R8
+     - The noise estimate left out the summing stage, which the output hold samples, and its band
+       was not named.
+     - minor
+     - The noise row integrates 500 Hz to 2 kHz and includes the summing stage.
+     - the noise bench (not built yet, listed as pending).
+   * - R9
+     - ±150 mV on the states holds inputs up to 90 mV peak, not 100 mV.
+     - minor
+     - The stated input range is 90 mV.
+     - an amplitude sweep on the model (not built yet, listed as pending).
+   * - S1
+     - Noise on the samples biases an equation-error fit, because the regressors y[n−1] and y[n−2]
+       are noisy. About 144 µV rms per sample makes a 1 kHz part read about 1.2 kHz, and production
+       trim would then leave fc far low. Transient simulation is noiseless, so no bench sees it.
+     - serious
+     - The fit is refined by output error with the initial state free, and repeated steps can be
+       averaged.
+     - pytest ``test_fit`` with 150 µV rms of seeded white noise on the step record.
+   * - S2
+     - With the output switch after the buffer, ``out`` is a bare capacitor while the sample is held.
+       A next stage that samples 2 pF in phase 2 shares charge with it and loses 3.5 dB at 1 kHz
+       (14 dB if it is reset each period).
+     - serious
+     - A second unity-feedback buffer after the hold capacitor drives ``out`` for the whole period.
+     - the sampled-load bench (row ``sampled_load_loss``), whose 2 pF load is switched in during
+       phase 2 and reset in phase 1.
+
+The plan's H(z) derivation for the stated switch phases, the chosen finger counts (992 Hz, Q 1.99,
+−0.04 dB), power-up, offsets, the DAC's MSB step, junction leakage at 70 °C and the MIM area were
+checked in the same reading and found sound.

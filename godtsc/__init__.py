@@ -1,0 +1,1 @@
+"""Trim search, step fit and spectrum of the godtsc biquad."""

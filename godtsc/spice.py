@@ -1,0 +1,174 @@
+"""ngspice decks of the whole biquad, and their held output samples."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# clock of the bench fixture
+PERIOD = 40e-6
+SAMPLE_AT = 30e-6
+STEP_AT = 21e-6
+STEP_EDGE = 100e-9
+LEAD_IN = 1
+MAX_STEP = 0.2e-6
+LEVELS = ("tsc_int1", "tsc_int2", "tsc_sum", "tsc_sh", "tsc_biquad")
+OUTPUT = "samples.txt"
+KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+# lines of an ngspice log that make its results worthless
+_FAILURE = re.compile(
+    r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|no such vector|unable to open input file|^\s*undefined parameter|is not a valid .* line, ignored|"
+    r"too (few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt",
+    re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no usable output."""
+
+
+def adapt_header(text, temp, vdd):
+    """The signoff header with its temperature and supply replaced by the run's own."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text)
+    text, supplies = re.subn(r"(?im)^(\.param\s+vdd\s*=\s*)\S+[ \t]*$", rf"\g<1>{vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"the header must hold exactly one .temp line and one '.param vdd' line "
+                              f"(found {temps} and {supplies})")
+    return text
+
+
+def spiceinit():
+    """Start-up lines for a run folder, always with one thread.
+
+    ngspice reads a .spiceinit in its working folder in place of the one in
+    SPICE_USERINIT_DIR, so the lines of the latter are carried over.
+    """
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
+    lines = given.read_text().splitlines() if "SPICE_USERINIT_DIR" in os.environ and given.is_file() else list(KIT_INIT)
+    lines = [line for line in lines if not re.match(r"\s*set\s+num_threads\b", line)]
+    return "\n".join(["set num_threads=1", *lines]) + "\n"
+
+
+def read_samples(path, periods):
+    """Held output at k*T + 30 us for k = 0 .. periods-1, about vcm, from a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no output file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if [name.lower() for name in names] != ["time", "v(out)", "v(vcm)"]:
+        raise SimulationError(f"{path} starts with '{lines[0].strip()}', not the columns time v(out) v(vcm)")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path} holds a line that is not three numbers: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} is not a table of three finite columns")
+    time, out, vcm = table.T
+    if np.any(np.diff(time) < 0.0):
+        raise SimulationError(f"the time column of {path} goes backwards")
+    instants = np.arange(periods) * PERIOD + SAMPLE_AT
+    if time[-1] < instants[-1]:
+        raise SimulationError(f"{path} ends at {time[-1] * 1e6:.1f} us, before the last sample at {instants[-1] * 1e6:.1f} us")
+
+    # The step edge charges the input through the source from vcm, which is then still
+    # about 100 uV low at the next sample while out is held. So out is read against the
+    # median of vcm over all the sample instants, not against vcm at each one.
+    return np.interp(instants, time, out) - np.median(np.interp(instants, time, vcm))
+
+
+def check_log(text, returncode, log):
+    failures = [line.strip() for line in text.split("\n") if _FAILURE.search(line)]
+    if failures:
+        raise SimulationError(f"ngspice reported '{failures[0][:160]}' (see {log})")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with code {returncode} (see {log})")
+
+
+@dataclass
+class Testbench:
+    """Runs the whole biquad in the bench fixture, one ngspice process at a time."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    root: Path
+    max_step: float = MAX_STEP
+    program: str = "ngspice"
+
+    @classmethod
+    def from_environment(cls, root=None):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"the environment lacks {', '.join(missing)}")
+        root = Path(root) if root else Path(__file__).resolve().parents[1]
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]), root)
+
+    def deck(self, temp, vdd, code, periods, step_amp=0.0, step_at=1.0, tone_amp=0.0, tone_freq=1e3):
+        root = self.root.resolve()
+        header = adapt_header(Path(self.header).read_text(), temp, vdd)
+        levels = "\n".join(f'.include "{root}/cells/{level}.spice"' for level in LEVELS)
+        return f"""* godtsc biquad, code {code}, {temp:g} C, {vdd:g} V
+{header.rstrip()}
+.include "{Path(self.netlist).resolve()}"
+{levels}
+.include "{root}/benches/fixture.sp"
+
+* stimulus
+.param code={code}
+.param step_amp={step_amp:.9g} step_at={step_at:.9g} tone_amp={tone_amp:.9g} tone_freq={tone_freq:.9g}
+vsig sig stepn sin(0 {{tone_amp}} {{tone_freq}} 0)
+vstep stepn vcm pwl(0 0 {{step_at}} 0 {{step_at+{STEP_EDGE:g}}} {{step_amp}})
+
+.control
+set num_threads=1
+op
+let vc = v(vcm)
+alterparam vic = $&vc
+reset
+save v(out) v(vcm)
+tran 1u {periods * PERIOD:.9g} 0 {self.max_step:.9g}
+set wr_singlescale
+set wr_vecnames
+wrdata {OUTPUT} v(out) v(vcm)
+.endc
+.end
+"""
+
+    def simulate(self, name, temp, vdd, code, periods, **stimulus):
+        """Held samples of one run, in its own folder under the bench folder."""
+        folder = Path(self.folder) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / OUTPUT).unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        deck = folder / "run.sp"
+        deck.write_text(self.deck(temp, vdd, code, periods, **stimulus))
+        log = folder / "run.log"
+
+        environment = os.environ | {"OMP_NUM_THREADS": "1"}
+        with open(log, "w") as stream:
+            done = subprocess.run([self.program, "-b", deck.name], cwd=folder, env=environment,
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        check_log(log.read_text(errors="replace"), done.returncode, log)
+        return read_samples(folder / OUTPUT, periods)
+
+    def step(self, code, temp, vdd, before=8, after=64, amplitude=0.01):
+        """A step record (output, input) with the step edge in phase 2 before sample `before`."""
+        # The first period starts from the operating point on the clock's first edge, so it
+        # is no free response of the filter. It is simulated and dropped.
+        periods = LEAD_IN + before + after
+        at = (LEAD_IN + before - 1) * PERIOD + STEP_AT
+        name = f"step_code{code}_{temp:g}C_{vdd:g}V"
+        output = self.simulate(name, temp, vdd, code, periods, step_amp=amplitude, step_at=at)[LEAD_IN:]
+        drive = np.where(np.arange(before + after) >= before, amplitude, 0.0)
+        return output, drive
+
+    def tone(self, code, temp, vdd, periods, amplitude=0.02, frequency=1e3):
+        """Held samples of a tone that starts at the first sample."""
+        name = f"tone_code{code}_{temp:g}C_{vdd:g}V"
+        return self.simulate(name, temp, vdd, code, periods, tone_amp=amplitude, tone_freq=frequency)
