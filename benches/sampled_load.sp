@@ -8,15 +8,17 @@
 
 vsig sig vcm sin(0 10m 1k)
 
-* next stage: 2 pF switched onto out while phase 2 is high, reset to vcm in phase 1
+* next stage: 2 pF switched onto out while phase 2 is high, reset in phase 1
+* The reset level is a copy of vcm from the operating point, to avoid loading the macro's vcm pin.
+vreset reset_level 0 {vic}
 vs2 s2 0 pulse(0 {vdd} 3u 20n 20n 35.98u 40u)
 vs2b s2b 0 pulse({vdd} 0 3u 20n 20n 35.98u 40u)
 vs1 s1 0 pulse(0 {vdd} 0 20n 20n 1.98u 40u)
 vs1b s1b 0 pulse({vdd} 0 0 20n 20n 1.98u 40u)
 xsn out s2 sample 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp out s2b sample vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn sample s1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp sample s1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn sample s1 reset_level 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp sample s1b reset_level vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 csample sample 0 2p
 
 .control

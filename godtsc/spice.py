@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-# clock of the bench fixture
+# fixture clock, and instants within a period (phase 2 runs from 3 us to 39 us)
 PERIOD = 40e-6
 SAMPLE_AT = 30e-6
 STEP_AT = 21e-6
 STEP_EDGE = 100e-9
 LEAD_IN = 1
-MAX_STEP = 0.2e-6
+MAX_STEP = 0.5e-6
 LEVELS = ("tsc_int1", "tsc_int2", "tsc_sum", "tsc_sh", "tsc_biquad")
 OUTPUT = "samples.txt"
 KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")

@@ -1,7 +1,10 @@
+import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from godtsc import spice
@@ -45,7 +48,7 @@ def test_deck_order(tmp_path):
     assert control[1] == "set num_threads=1"
     assert control.index("op") < control.index("alterparam vic = $&vc") < control.index("reset") < \
         [line.split()[:1] for line in control].index(["tran"])
-    assert re.search(r"(?m)^tran 1u 0\.00288 0 2e-07$", deck)
+    assert re.search(r"(?m)^tran 1u 0\.00288 0 5e-07$", deck)
 
 
 def test_decks_differ_only_in_parameters(tmp_path):
@@ -62,6 +65,16 @@ def test_decks_differ_only_in_parameters(tmp_path):
 def test_held_samples():
     samples = read_samples(CASES / "samples_held.txt", 4)
     assert samples == pytest.approx([0.0, 1e-3, 2e-3, 3e-3], abs=1e-12)
+
+
+def test_held_samples_ignore_vcm_kick(tmp_path):
+    # vcm pulled low at one sample instant, as by the step edge
+    lines = (CASES / "samples_held.txt").read_text().split("\n")
+    assert lines[71].split()[0] == "7.00000000e-05"
+    lines[71] = " 7.00000000e-05  9.51000000e-01  9.49900000e-01"
+    path = tmp_path / "samples.txt"
+    path.write_text("\n".join(lines))
+    assert read_samples(path, 4) == pytest.approx([0.0, 1e-3, 2e-3, 3e-3], abs=1e-12)
 
 
 def test_truncated_output():
@@ -172,3 +185,24 @@ def test_environment_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
         spice.Testbench.from_environment()
+
+
+# whole biquad, where ngspice, the kit and every cell are at hand
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+LEAVES = ("tsc_gm", "tsc_buf", "tsc_dac", "tsc_bias", "tsc_clk")
+CELL_FILES = [ROOT / "cells" / f"{cell}.spice" for cell in (*LEAVES, *LEVELS)]
+
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and KIT.is_file() and all(path.is_file() for path in CELL_FILES)),
+                    reason="needs ngspice, the sky130A kit and every cell")
+def test_biquad_step_in_ngspice(tmp_path):
+    (tmp_path / "header.spice").write_text(f"* tt\n.lib {KIT} tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
+    bench = spice.Testbench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs", ROOT)
+    output, drive = bench.step(13, 27, 1.8, before=4, after=6)
+
+    # quiet before the step, then the rise of the bandpass ring
+    assert output.shape == drive.shape == (10,)
+    assert np.all(np.abs(output[:4] - output[:4].mean()) < 1e-3)
+    assert output[7] - output[:4].mean() > 1.5e-3
