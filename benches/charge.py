@@ -44,25 +44,27 @@ x_dac iref trim4 trim3 trim2 trim1 trim0 imaster vdd 0 tsc_dac
 x_bias imaster vbn vcm vdd 0 tsc_bias
 x_clk phi1 phi2 p1 p1b p2 p2b vdd 0 tsc_clk
 
-* held states pinned to vcm, so the integrator alone is measured
+* held states pinned, so the integrator alone is measured
+* v1 is pinned by its own source at the operating point's vcm, because the hold buffer drives it in
+* phase 2 and would pull the macro's weak vcm node through a source tied to it.
 .param vic=0.95
-vin in vcm {drive:.9g}
-vv1 v1 vcm 0
+vv1 v1 0 {{vic}}
+vin in v1 {drive:.9g}
 vv2 v2 vcm 0
 xdut in u1 v1 v2 vcm p1 p1b p2 p2b vbn vdd 0 tsc_int1
 .ic v(u1)={{vic+{start:.9g}}}
 
 .control
 set num_threads=1
-save v(u1) v(vcm)
 op
 let vc = v(vcm)
 alterparam vic = $&vc
 reset
+save v(u1) v(v1)
 tran 1u {stop:.9g} 0 0.2u
 set wr_singlescale
 set wr_vecnames
-wrdata states.txt v(u1) v(vcm)
+wrdata states.txt v(u1) v(v1)
 .endc
 .end
 """
@@ -82,7 +84,7 @@ def simulate(folder, header, cells, drive, start, periods):
     check_log(log.read_text(errors="replace"), done.returncode, log)
     table = np.loadtxt(folder / "states.txt", skiprows=1, ndmin=2)
     if table.shape[1] != 3 or table.shape[0] < 10:
-        raise SimulationError(f"{folder / 'states.txt'} is not a table of time, v(u1) and v(vcm)")
+        raise SimulationError(f"{folder / 'states.txt'} is not a table of time, v(u1) and v(v1)")
     instants = np.arange(periods) * PERIOD + SAMPLE_AT
     if table[-1, 0] < instants[-1]:
         raise SimulationError(f"{folder / 'states.txt'} ends before the last sample")
