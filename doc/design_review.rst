@@ -3,9 +3,11 @@ Design review of the godtsc plan
 
 The plan was reviewed before design work by reading it against the specification, working concrete
 cases through it by hand and on small per-period numpy models. Nothing in the review was simulated
-at transistor level. A second reading of the plan found two more cases (S1 and S2). Every fix
-below is already in the circuit or the trim code, and the right-hand column names the test or run
-that covers it.
+at transistor level. A second reading of the plan found two more cases (S1 and S2), and the first
+transistor-level runs found two more (D1 and D2), whose fixes changed the plan. Those two changes
+have not yet had a review by readers outside the design, so only the runs named beside them cover
+them. Every fix below is already in the circuit or the trim code, and the right-hand column
+names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +96,25 @@ that covers it.
      - A second unity-feedback buffer after the hold capacitor drives ``out`` for the whole period.
      - the sampled-load bench (row ``sampled_load_loss``), whose 2 pF load is switched in during
        phase 2 and reset in phase 1.
+
+   * - D1
+     - The dump load was a diode-connected tsc_gm whose long input stack puts about 0.23 pF of gate
+       a finger on U. In phase 2 the steering current lifts the dump node by I/gm, the load's tail
+       follows, and U picks up 0.028 of that move, which the hold buffer copies onto V. The cross term
+       V2 = U2 + 0.028·V1 acted as an extra damping of about 0.006 a period on each integrator, so the
+       biquad read Q 1.83 and −0.92 dB after trim at tt.
+     - serious
+     - The dump load is built from kit devices inside each integrator: the tsc_gm tail unit, a short
+       low-threshold pair (about 0.58 µS and 1 µm² of gate a finger) and a PMOS mirror, with the same
+       finger counts. The coupling falls to 0.0003.
+     - the q, centre_gain and centre_gain_mismatch rows; the function bench's 1 kHz gain.
+   * - D2
+     - Regular-threshold input pairs in tsc_gm leave the tail 33 mV at ss, 0 °C and 1.62 V with both
+       inputs 150 mV below a 0.9 V vcm, so the finger carries 28 nA in place of 44 nA.
+     - serious
+     - The pair is nfet_01v8_lvt, a self-cascode stack whose short top device restores gm/gds to
+       about 700.
+     - the gm_dc bench at every corner; the thd and q rows at ss_cold.
 
 The plan's H(z) derivation for the stated switch phases, the chosen finger counts (992 Hz, Q 1.99,
 −0.04 dB), power-up, offsets, the DAC's MSB step, junction leakage at 70 °C and the MIM area were

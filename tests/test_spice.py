@@ -187,16 +187,18 @@ def test_environment_required(monkeypatch):
         spice.Testbench.from_environment()
 
 
-# whole biquad, where ngspice, the kit and every cell are at hand
+# whole biquad in ngspice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 LEAVES = ("tsc_gm", "tsc_buf", "tsc_dac", "tsc_bias", "tsc_clk")
 CELL_FILES = [ROOT / "cells" / f"{cell}.spice" for cell in (*LEAVES, *LEVELS)]
 
 
-@pytest.mark.skipif(not (shutil.which("ngspice") and KIT.is_file() and all(path.is_file() for path in CELL_FILES)),
-                    reason="needs ngspice, the sky130A kit and every cell")
 def test_biquad_step_in_ngspice(tmp_path):
+    # the project cannot work without these, so their absence fails here
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert KIT.is_file(), f"the sky130A kit is not at {KIT}"
+    assert all(path.is_file() for path in CELL_FILES), "a cell file is missing"
     (tmp_path / "header.spice").write_text(f"* tt\n.lib {KIT} tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
     bench = spice.Testbench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "runs", ROOT)

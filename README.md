@@ -41,6 +41,62 @@ integrator and summing circuits of that paper.
                                      +--------------------------------+
 ```
 
+## Results
+
+The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` of commit
+2c12158, which ended SIGNOFF OPEN. Every figure is from the schematic (transistors with junction
+areas and estimated wire loads); nothing is extracted or from a model yet. The corners are tt
+(27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and
+C), with supply and temperature crossings for the drift row and ten mismatch samples at tt. The
+last seven rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | 0.276 | % | ss_cold | -0.0231 | 0.276 | met on the schematic |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.5072 | % | tt sample 3 | -0.5072 | 0.4402 | met on the schematic |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.9066 | % | ss_cold temp=70 vdd=1.62 | -1.9066 | 1.3575 | met on the schematic |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 2.0096 |  | ff_hot | 1.994 | 2.0096 | met on the schematic |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.19 | dB | ss_cold | -0.19 | -0.0253 | met on the schematic |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3354 | dB | tt sample 4 | -0.3354 | 0.1307 | met on the schematic |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.037 | dB | ss_cold | -60.407 | -56.037 | met on the schematic |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.0914 | uA | tt | 6.0914 | 6.0914 | met on the schematic |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 |  | % |  |  |  | not measured |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.622 | dB | tt | 17.622 | 17.622 | met on the schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.759 | dB | ss_cold | 13.759 | 17.622 | met on the schematic |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 74.595 | deg | ff_hot | 74.595 | 77.124 | met on the schematic |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured |
+| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 |  | uV |  |  |  | not measured (stretch) |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.627 | % | ff_hot | -15.137 | 20.627 | missed on the schematic (stretch) |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.8109 |  | ss_cold | 1.8109 | 1.8154 | met on the schematic |
+| imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.080153 | LSB | ss_cold | 0.00084994 | 0.080153 | met on the schematic |
+| Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met |
+| Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0087987 | dB | ss_cold | -0.0087987 | -0.002917 | met on the schematic |
+
+Trim found code 12 at tt, 30 at ss_cold and 0 at ff_hot. The fast corner therefore ends at the
+bottom of the DAC's range with fc 0.25% high, so a fast part with high mismatch could run out of
+range. The charge row waits for the drawn first integrator, the model row for the real-number model,
+and the noise row (a stretch row) for its bench. The untrimmed spread, also a stretch row, is
+missed at both extreme corners.
+
+## Use
+
+`make` sets up the Python environment and runs the whole biquad at the typical corner: the function
+bench prints the tone gains and the selectivity at the default code, and the trim bench prints fc,
+Q and the centre gain after trim.
+
+`make test` runs what CI runs: the pytest cases of the trim code, then `signoff run
+signoff/godtsc.toml` whole, then the list of what is still open (signoff/pending).
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
+the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages of requirements.txt. signoff
+judges every row of the specification at the tt, ss_cold and ff_hot corners and on ten mismatch
+samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is on the pending list.
+
+## Design
+
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | signal, through the 10 kΩ source, referred to vcm |
@@ -66,24 +122,23 @@ integrator and summing circuits of that paper.
 
 Every bias is mirrored from iref. No block is self-biased, so the macro has no start-up circuit.
 
-## Results
+The circuit departs from the first plan in four places, each found in simulation:
 
-RESULTS_TABLE
+- The tsc_gm pair is nfet_01v8_lvt. Regular-threshold pairs starve their tail at ss, 0 °C and 1.62 V
+  when both inputs sit 150 mV below vcm. Each side is a self-cascode stack, a short wide device over
+  a 0.42/64 composite, which gives gm/ID ≈ 10 at 22 nA and gm/gds of about 700.
+- The dump loads are not tsc_gm fingers. A tsc_gm finger puts about 0.23 pF of gate on U, which
+  coupled the dump node's phase-2 offset into U and acted as an extra damping of 0.006 a period.
+  Each integrator now holds its dump node with a short low-threshold pair on the tsc_gm tail unit,
+  with the same finger counts (9 and 6).
+- tsc_sh has a second unity-feedback buffer after its 1 pF hold capacitor, so `out` is driven for
+  the whole period. A next stage that samples `out` in phase 2 then takes the held value, where a
+  bare hold capacitor would lose 3.5 dB to charge sharing (14 dB if the next stage is reset).
+  tsc_sh draws 2.1 µA in place of the planned 1.0 µA.
+- vcm comes from an NMOS diode stack in parallel with a PMOS diode, whose temperature drifts cancel,
+  because a single stack spread 0.11 to 0.16 V over the corners.
 
-## Use
-
-`make` sets up the Python environment and runs the whole biquad at the typical corner: the function
-bench prints the tone gains and the selectivity at the default code, and the trim bench prints fc,
-Q and the centre gain after trim.
-
-`make test` runs what CI runs: the pytest cases of the trim code, then `signoff run
-signoff/godtsc.toml` whole, then the list of what is still open (signoff/pending).
-
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
-the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages of requirements.txt. signoff
-judges every row of the specification at the tt, ss_cold and ff_hot corners and on ten mismatch
-samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failure is on the pending list.
+The notes in doc/notes/ give the cause and the fix of each design failure met on the way.
 
 ## Trim
 
@@ -98,7 +153,44 @@ spice modules).
 
 ## Verification
 
-VERIFICATION
+Every bench feeds the macro as the specification describes it. The signal comes through 10 kΩ,
+referred to vcm. iref is 1 µA·T/300.15 K with 100 MΩ beside it. phi1 and phi2 run at 25 kHz with
+20 ns edges through 1 kΩ, with phase 1 high from 0 to 2 µs and phase 2 from 3 to 39 µs. The trim
+pins are driven through 10 kΩ, and `out` carries 2 pF. Each transient starts from an operating
+point, and the integrating and hold nodes start at the vcm of that operating point. The held output
+is read once a period, 30 µs into it. Every ngspice run uses one thread and `.option seed`, and
+mismatch samples keep their draw between the runs of a trim search because only parameters change.
+benches/fixture.sp holds these sources.
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| function | deck | 10 mV tones at 250 Hz, 1 kHz and 4 kHz at code 13, 100 periods to settle, 200 held samples each |
+| current | deck | supply current averaged over five periods |
+| stability | deck | loop gain of the four buffers with their real loads, switch open and closed |
+| trim | command | trim search at 27 °C and 1.8 V, then a step fit with the code held at the run's supply and temperature |
+| thd | command | trim search, then a 20 mV tone at 1 kHz, 100 periods before 250 held samples |
+| charge | command | step per phase 1 and leak a period of tsc_int1, drawn against schematic |
+| dac, switch | deck | DAC span, DNL and monotonicity; switch on-conductance over vcm ± 150 mV and off-leakage |
+| sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
+| gm_dc, bias, sum, sh | deck | block figures while designing (no row uses them) |
+
+`make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
+the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the
+code search on plants on either side of 1 kHz and on one that cannot reach it, the THD reading, and
+the errors raised for a truncated record and for a missing or garbled simulation output. One case
+runs the whole biquad in ngspice for ten periods. signoff then plants four faults in copies of the
+project: three in the trim code (swapped denominator coefficients, a flipped a1, a halved clock),
+which the pytest cases must catch, and the k12 transconductor's inputs swapped, which the
+function_typical row must catch. All four were caught in the run above.
+
+A whole-biquad clock period costs t_p = 0.46 s of processor time at tt (a 20-period transient of
+the function deck, 0.25 µs maximum step, reltol 1e-4). The whole `signoff run` above took 22.5
+minutes of wall time and 98 minutes of processor time on 8 cores. CI_TIMES
+
+The charge row cannot pass yet: the bench reports the schematic's step (1.79 mV for 10 mV in at tt)
+and its leak (0.00065 a period at tt, 0.00078 at ff_hot), then exits non-zero because there is no
+drawn tsc_int1 to compare. The crossings of the ranges outside CI were run for tsc_dac, tsc_bias,
+tsc_sum and tsc_sh, not yet for the transconductors and integrators, and signoff/pending says so.
 
 ## Layout of the tree
 
