@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid pytest signoff pending test clean
+.PHONY: all typical venv gmid plot pytest signoff pending test clean
 
 all: typical
 
@@ -23,6 +23,10 @@ typical: venv
 
 gmid: venv
 	$(PYTHON) tools/gmid.py
+
+# doc/response.png from the trim records of the last signoff run
+plot: venv
+	$(PYTHON) tools/plot_response.py
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

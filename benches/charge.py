@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from godtsc.spice import SimulationError, check_log, spiceinit  # noqa: E402
+from godtsc.spice import SimulationError, run_deck  # noqa: E402
 
 PERIOD = 40e-6
 SAMPLE_AT = 30e-6
@@ -71,17 +70,8 @@ wrdata states.txt v(u1) v(v1)
 
 
 def simulate(folder, header, cells, drive, start, periods):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "states.txt").unlink(missing_ok=True)
     deck = f"* tsc_int1 charge bench\n{header}\n{cells}\n" + BENCH.format(drive=drive, start=start, stop=periods * PERIOD)
-    (folder / "run.sp").write_text(deck)
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=stream, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    check_log(log.read_text(errors="replace"), done.returncode, log)
+    run_deck(folder, deck, "states.txt")
     table = np.loadtxt(folder / "states.txt", skiprows=1, ndmin=2)
     if table.shape[1] != 3 or table.shape[0] < 10:
         raise SimulationError(f"{folder / 'states.txt'} is not a table of time, v(u1) and v(v1)")

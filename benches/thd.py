@@ -3,28 +3,21 @@
 import os
 import sys
 import time
-import warnings
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from godtsc import trim  # noqa: E402
-from godtsc.fit import FitError  # noqa: E402
+from godtsc.command import run, say  # noqa: E402
 from godtsc.spectrum import SETTLE_PERIODS, WINDOW, thd_dbc  # noqa: E402
-from godtsc.spice import SimulationError, Testbench  # noqa: E402
+from godtsc.spice import Testbench  # noqa: E402
 
 AMPLITUDE = 0.02
 TONE_HZ = 1e3
 
 
-def say(text):
-    # Every line with '=' on this command's output is read as a figure.
-    print(text.replace("=", " is "), file=sys.stderr, flush=True)
-
-
 def main():
-    warnings.showwarning = lambda message, category, *rest: say(f"{category.__name__}: {message}")
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Testbench.from_environment(ROOT)
@@ -41,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, FitError, ValueError, KeyError, OSError) as error:
-        say(f"thd bench failed: {type(error).__name__} {error}")
-        sys.exit(1)
+    run(main, "thd")

@@ -3,23 +3,18 @@
 import os
 import sys
 import time
-import warnings
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from godtsc import trim  # noqa: E402
-from godtsc.fit import FitError, fit_step  # noqa: E402
-from godtsc.spice import SimulationError, Testbench  # noqa: E402
+from godtsc.command import run, say  # noqa: E402
+from godtsc.fit import fit_step  # noqa: E402
+from godtsc.spice import Testbench  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-
-
-def say(text):
-    # Every line with '=' on this command's output is read as a figure.
-    print(text.replace("=", " is "), file=sys.stderr, flush=True)
 
 
 def describe(code, fitted):
@@ -27,7 +22,6 @@ def describe(code, fitted):
 
 
 def main():
-    warnings.showwarning = lambda message, category, *rest: say(f"{category.__name__}: {message}")
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Testbench.from_environment(ROOT)
@@ -47,6 +41,7 @@ def main():
         describe(found.code, held)
     say(f"{len(found.runs) + (held is not found.record)} runs in {time.monotonic() - started:.1f} s")
 
+    print(f"fc_hz = {held.fc:.2f}")
     print(f"fc_error_pct = {found.error_pct:.4f}")
     print(f"fc_drift_pct = {100.0 * (held.fc / found.fc - 1.0):.4f}")
     print(f"q = {held.q:.4f}")
@@ -56,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, FitError, ValueError, KeyError, OSError) as error:
-        say(f"trim bench failed: {type(error).__name__} {error}")
-        sys.exit(1)
+    run(main, "trim")

@@ -89,6 +89,22 @@ def check_log(text, returncode, log):
         raise SimulationError(f"ngspice exited with code {returncode} (see {log})")
 
 
+def run_deck(folder, deck, output, program="ngspice"):
+    """Run one deck in its own folder on one thread, after clearing its old output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / output).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck)
+    log = folder / "run.log"
+
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    with open(log, "w") as stream:
+        done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    check_log(log.read_text(errors="replace"), done.returncode, log)
+
+
 @dataclass
 class Testbench:
     """Runs the whole biquad in the bench fixture, one ngspice process at a time."""
@@ -143,18 +159,7 @@ wrdata {OUTPUT} v(out) v(vcm)
     def simulate(self, name, temp, vdd, code, periods, **stimulus):
         """Held samples of one run, in its own folder under the bench folder."""
         folder = Path(self.folder) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / OUTPUT).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit())
-        deck = folder / "run.sp"
-        deck.write_text(self.deck(temp, vdd, code, periods, **stimulus))
-        log = folder / "run.log"
-
-        environment = os.environ | {"OMP_NUM_THREADS": "1"}
-        with open(log, "w") as stream:
-            done = subprocess.run([self.program, "-b", deck.name], cwd=folder, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        check_log(log.read_text(errors="replace"), done.returncode, log)
+        run_deck(folder, self.deck(temp, vdd, code, periods, **stimulus), OUTPUT, self.program)
         return read_samples(folder / OUTPUT, periods)
 
     def step(self, code, temp, vdd, before=8, after=64, amplitude=0.01):
