@@ -191,7 +191,10 @@ function_typical row must catch. All four were caught in the run above.
 
 A whole-biquad clock period costs t_p = 0.46 s of processor time at tt (a 20-period transient of
 the function deck, 0.25 µs maximum step, reltol 1e-4). The whole `signoff run` above took 22.5
-minutes of wall time and 98 minutes of processor time on 8 cores. CI_TIMES
+minutes of wall time and 98 minutes of processor time on 8 cores. The whole CI run (`.ci/run` in a clean clone of commit
+559a5aa with an empty HOME, which installs its packages, runs pytest, signoff and the four faults)
+took 25.1 minutes of wall time and 101 minutes of processor time on the same machine, within the
+30-minute aim.
 
 The charge row cannot pass yet: the bench reports the schematic's step (1.79 mV for 10 mV in at tt)
 and its leak (0.00065 a period at tt, 0.00078 at ff_hot), then exits non-zero because there is no
