@@ -48,7 +48,7 @@ The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.
 areas and estimated wire loads); nothing is extracted or from a model yet. The corners are tt
 (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and
 C), with supply and temperature crossings for the drift row and ten mismatch samples at tt. The
-last seven rows are the project's own.
+last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -122,13 +122,13 @@ every failure is on the pending list.
 | tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
 | tsc_sh | track buffer, phase-1 switch, 1 pF hold capacitor and an output buffer that drives `out` for the whole period |
 | tsc_dac | 51-unit NMOS diode, 38 fixed units and binary units 1 to 16 |
-| tsc_bias | PMOS master diode, the vbn diode for every tail, vcm from a diode stack |
+| tsc_bias | PMOS master diode, the vbn diode for every tail, vcm from an NMOS diode stack beside a PMOS diode |
 | tsc_clk | inverters that make p1, p1b, p2 and p2b |
 | tsc_biquad | the top level |
 
 Every bias is mirrored from iref. No block is self-biased, so the macro has no start-up circuit.
 
-The circuit departs from the first plan in four places, each found in simulation:
+The circuit departs from the first plan in four places:
 
 - The tsc_gm pair is nfet_01v8_lvt. Regular-threshold pairs starve their tail at ss, 0 °C and 1.62 V
   when both inputs sit 150 mV below vcm. Each side is a self-cascode stack, a short wide device over
@@ -191,8 +191,8 @@ function_typical row must catch. All four were caught in the run above.
 
 A whole-biquad clock period costs t_p = 0.46 s of processor time at tt (a 20-period transient of
 the function deck, 0.25 µs maximum step, reltol 1e-4). The whole `signoff run` above took 22.5
-minutes of wall time and 98 minutes of processor time on 8 cores. The whole CI run (`.ci/run` in a clean clone of commit
-559a5aa with an empty HOME, which installs its packages, runs pytest, signoff and the four faults)
+minutes of wall time and 98 minutes of processor time on 8 cores. The whole CI run (`.ci/run`
+in a clean clone of commit 559a5aa with an empty HOME, which installs its packages, runs pytest, signoff and the four faults)
 took 25.1 minutes of wall time and 101 minutes of processor time on the same machine, within the
 30-minute aim.
 
