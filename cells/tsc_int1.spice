@@ -14,16 +14,7 @@ xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load, one finger for each transconductor finger
-* The pair's source follows the dump current, and the pair's gate couples that move into u1 all
-* through phase 2, where the hold buffer copies it. With tsc_gm fingers here u1 moved by 0.03 of the
-* dump swing, so the pair is 1/1 in weak inversion, with over twice their gm and under 4% of their gate.
-* tail, the tsc_gm unit so that vbn sets 44 nA a finger
-xdump_tail dtail vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=16 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
-* pair, and a 1/1 mirror as in tsc_buf
-xdump_a dmirror u1 dtail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
-xdump_b dump dump dtail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
-xdump_pd dmirror dmirror vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
-xdump_po dump dmirror vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
+xdump u1 dump vbn vdd vss tsc_dump nf=9
 
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.83 pF in all because the buffer input, the dump load, the closed switch

@@ -13,16 +13,7 @@ xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load, one finger for each transconductor finger
-* The pair's source follows the dump current, and the pair's gate couples that move into u2 all
-* through phase 2, where the hold buffer copies it. With tsc_gm fingers here u2 moved by 0.03 of the
-* dump swing, so the pair is 1/1 in weak inversion, with over twice their gm and under 4% of their gate.
-* tail, the tsc_gm unit so that vbn sets 44 nA a finger
-xdump_tail dtail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
-* pair, and a 1/1 mirror as in tsc_buf
-xdump_a dmirror u2 dtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xdump_b dump dump dtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xdump_pd dmirror dmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xdump_po dump dmirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xdump u2 dump vbn vdd vss tsc_dump nf=6
 
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.85 pF in all because the buffer input, the dump load, the closed switch

@@ -104,7 +104,7 @@ names the test or run that covers it.
        V2 = U2 + 0.028·V1 acted as an extra damping of about 0.006 a period on each integrator, so the
        biquad read Q 1.83 and −0.92 dB after trim at tt.
      - serious
-     - The dump load is built from kit devices inside each integrator: the tsc_gm tail unit, a short
+     - The dump load is a leaf cell of its own, tsc_dump: the tsc_gm tail unit, a short
        low-threshold pair (about 0.58 µS and 1 µm² of gate a finger) and a PMOS mirror, with the same
        finger counts. The coupling falls to 0.0003.
      - the q, centre_gain and centre_gain_mismatch rows; the function bench's 1 kHz gain.

@@ -190,7 +190,7 @@ def test_environment_required(monkeypatch):
 # whole biquad in ngspice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-LEAVES = ("tsc_gm", "tsc_buf", "tsc_dac", "tsc_bias", "tsc_clk")
+LEAVES = ("tsc_gm", "tsc_buf", "tsc_dump", "tsc_dac", "tsc_bias", "tsc_clk")
 CELL_FILES = [ROOT / "cells" / f"{cell}.spice" for cell in (*LEAVES, *LEVELS)]
 
 

@@ -117,6 +117,7 @@ every failure is on the pending list.
 |---|---|
 | tsc_gm | transconductor finger: low-threshold NMOS pair in moderate inversion (gm/ID ≈ 10, 22 nA a side), PMOS mirror load, NMOS tail; `nf` fingers at one current density |
 | tsc_buf | five-transistor OTA in unity feedback, 44 nA of tail a finger |
+| tsc_dump | dump load: a short low-threshold pair, diode-connected on the dump side, on the tsc_gm tail unit; `nf` fingers |
 | tsc_int1 | gm_a (4 fingers) and gm_b (5) into one steering node, the dump load (9), Cint, the hold buffer, switch and Chold |
 | tsc_int2 | gm_c (6), the dump load (6), Cint, the hold buffer, switch and Chold |
 | tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
@@ -135,8 +136,8 @@ The circuit departs from the first plan in four places:
   a 0.42/64 composite, which gives gm/ID ≈ 10 at 22 nA and gm/gds of about 700.
 - The dump loads are not tsc_gm fingers. A tsc_gm finger puts about 0.23 pF of gate on U, which
   coupled the dump node's phase-2 offset into U and acted as an extra damping of 0.006 a period.
-  Each integrator now holds its dump node with a short low-threshold pair on the tsc_gm tail unit,
-  with the same finger counts (9 and 6).
+  Each integrator now holds its dump node with tsc_dump, a short low-threshold pair on the tsc_gm
+  tail unit, with the same finger counts (9 and 6).
 - tsc_sh has a second unity-feedback buffer after its 1 pF hold capacitor, so `out` is driven for
   the whole period. A next stage that samples `out` in phase 2 then takes the held value, where a
   bare hold capacitor would lose 3.5 dB to charge sharing (14 dB if the next stage is reset).

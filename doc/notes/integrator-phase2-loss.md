@@ -14,7 +14,7 @@ In the loop this puts a cross term into the held states. The second integrator h
 
 ## Fix
 
-The dump load is now five kit devices inside each integrator, with the same finger counts (9 and 6) and the same current. It keeps the tsc_gm tail unit, so vbn sets 44 nA a finger, and uses a 1/1 nfet_01v8_lvt pair over a 1/1 pfet_01v8 mirror as in tsc_buf. The pair runs in weak inversion with about 0.58 uS a finger, against 0.22 uS for a tsc_gm finger, and puts 1 um^2 of gate on U a finger, against 27.4 um^2. tsc_gm is unchanged, so tsc_sum and the transconductors are not touched.
+The dump load is now a leaf cell of its own, tsc_dump (five kit devices with nf fingers), used with the same finger counts (9 and 6) and the same current. It keeps the tsc_gm tail unit, so vbn sets 44 nA a finger, and uses a 1/1 nfet_01v8_lvt pair over a 1/1 pfet_01v8 mirror as in tsc_buf. The pair runs in weak inversion with about 0.58 uS a finger, against 0.22 uS for a tsc_gm finger, and puts 1 um^2 of gate on U a finger, against 27.4 um^2. tsc_gm is unchanged, so tsc_sum and the transconductors are not touched.
 
 With the same phase-2 step, the dump node now moves by 3.6 mV and u2 by 0.003 mV, so the coupling is about 0.0003 of the v1 step. The integrating nodes lost 0.29 pF (tsc_int1) and 0.19 pF (tsc_int2) of gate. The Cint units are 34.91 um and 34.94 um square to restore the totals, and an AC current into the node with phase 1 closed reads the same capacitance as before to within 0.02%.
 
