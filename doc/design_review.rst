@@ -87,7 +87,9 @@ names the test or run that covers it.
      - serious
      - The fit is refined by output error with the initial state free, and repeated steps can be
        averaged.
-     - pytest ``test_fit`` with 150 µV rms of seeded white noise on the step record.
+     - pytest ``test_fit`` with 150 µV rms of seeded white noise on the step record; the
+       fit_noise bench (row ``fit_noise_fc_error``, rms fc error at most 0.25% over 200 readings of
+       16 averaged steps), which also prints the equation-error fit's bias on single records.
    * - S2
      - With the output switch after the buffer, ``out`` is a bare capacitor while the sample is held.
        A next stage that samples 2 pF in phase 2 shares charge with it and loses 3.5 dB at 1 kHz

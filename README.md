@@ -153,6 +153,11 @@ Trim is taken at 27 °C and 1.8 V. A 10 mV step is applied, the held output is s
 in phase 2, and a second-order difference equation with a free numerator is fitted to 64 samples
 (the output offset comes from the samples before the step). The fit starts from least squares on
 the equation error and is refined on the output error, so noise on the samples does not bias it.
+A trim reading on silicon should average 16 repeated steps: on a synthesized record of the
+reference H(z) with 150 µV rms of white noise a sample (the summing stage's estimated in-band noise
+spread over the Nyquist band), the fit then reads fc with an rms error of 0.18% over 200 readings,
+where the equation-error fit alone on single records reads 22% high (fit_noise bench, from the
+synthesized record, not the circuit; `signoff sim signoff/godtsc.toml fit_noise --corner tt`).
 fc, Q and the centre gain are read from the fitted H(z). The code search is a secant on ln fc
 against ln(38 + code), clamped to 0 to 31, and stops when two adjacent codes bracket 1 kHz. A code
 that ends more than 1% off is reported as it is. The package is godtsc/ (fit, trim, spectrum and
@@ -179,6 +184,7 @@ benches/fixture.sp holds these sources.
 | charge | command | step per phase 1 and leak a period of tsc_int1, drawn against schematic |
 | dac, switch | deck | DAC span, DNL and monotonicity; switch on-conductance over vcm ± 150 mV and off-leakage |
 | sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
+| fit_noise | command | the trim fit on 200 synthesized step readings, each 16 steps averaged with 150 µV rms of white noise a sample; no circuit, so no corner |
 | gm_dc, bias, sum, sh | deck | block figures while designing (no row uses them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
