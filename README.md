@@ -43,27 +43,29 @@ integrator and summing circuits of that paper.
 
 ## Results
 
-The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` of commit
-2c12158, which ended SIGNOFF OPEN. Every figure is from the schematic (transistors with junction
-areas and estimated wire loads); nothing is extracted or from a model yet. The corners are tt
-(27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and
-C), with supply and temperature crossings for the drift row and ten mismatch samples at tt. The
-last six rows are the project's own.
+The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
+made in a clean clone of commit 58d27c1, which ended SIGNOFF OPEN. Every circuit figure is from the
+schematic (transistors with junction areas and estimated wire loads); nothing is extracted or from
+a model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
+(ff, 70 °C, 1.98 V, low R and C), with supply and temperature crossings for the drift row and ten
+mismatch samples at tt. The last seven rows are the project's own; the last of them is from a
+synthesized record of the reference H(z), not from the circuit, and is listed at tt although no
+corner bears on it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | 0.276 | % | ss_cold | -0.0231 | 0.276 | met on the schematic |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.5072 | % | tt sample 3 | -0.5072 | 0.4402 | met on the schematic |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.9066 | % | ss_cold temp=70 vdd=1.62 | -1.9066 | 1.3575 | met on the schematic |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | 0.2762 | % | ss_cold | -0.0231 | 0.2762 | met on the schematic |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.4959 | % | tt sample 10 | -0.3586 | 0.4959 | met on the schematic |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.9067 | % | ss_cold temp=70 vdd=1.62 | -1.9067 | 1.3576 | met on the schematic |
 | Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 2.0096 |  | ff_hot | 1.994 | 2.0096 | met on the schematic |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.19 | dB | ss_cold | -0.19 | -0.0253 | met on the schematic |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3354 | dB | tt sample 4 | -0.3354 | 0.1307 | met on the schematic |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.037 | dB | ss_cold | -60.407 | -56.037 | met on the schematic |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.19 | dB | ss_cold | -0.19 | -0.0249 | met on the schematic |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.2479 | dB | tt sample 10 | -0.2479 | 0.1092 | met on the schematic |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.034 | dB | ss_cold | -60.407 | -56.034 | met on the schematic |
 | Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.0914 | uA | tt | 6.0914 | 6.0914 | met on the schematic |
 | Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 |  | % |  |  |  | not measured |
 | Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.622 | dB | tt | 17.622 | 17.622 | met on the schematic |
 | Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.759 | dB | ss_cold | 13.759 | 17.622 | met on the schematic |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 74.595 | deg | ff_hot | 74.595 | 77.124 | met on the schematic |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 74.595 | deg | ff_hot | 74.595 | 77.123 | met on the schematic |
 | Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured |
 | In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 |  | uV |  |  |  | not measured (stretch) |
 | Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.627 | % | ff_hot | -15.137 | 20.627 | missed on the schematic (stretch) |
@@ -72,7 +74,8 @@ last six rows are the project's own.
 | Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.080153 | LSB | ss_cold | 0.00084994 | 0.080153 | met on the schematic |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0087987 | dB | ss_cold | -0.0087987 | -0.002917 | met on the schematic |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0088127 | dB | ss_cold | -0.0088127 | -0.0029354 | met on the schematic |
+| rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met |
 
 ![Trimmed response at the three corners](doc/response.png)
 
@@ -196,12 +199,12 @@ project: three in the trim code (swapped denominator coefficients, a flipped a1,
 which the pytest cases must catch, and the k12 transconductor's inputs swapped, which the
 function_typical row must catch. All four were caught in the run above.
 
-A whole-biquad clock period costs t_p = 0.46 s of processor time at tt (a 20-period transient of
-the function deck, 0.25 µs maximum step, reltol 1e-4). The whole `signoff run` above took 22.5
-minutes of wall time and 98 minutes of processor time on 8 cores. The whole CI run (`.ci/run`
-in a clean clone of commit 559a5aa with an empty HOME, which installs its packages, runs pytest, signoff and the four faults)
-took 25.1 minutes of wall time and 101 minutes of processor time on the same machine, within the
-30-minute aim.
+A whole-biquad clock period costs t_p = 0.60 s of processor time at tt, the slope between 20-period
+(13.3 s) and 40-period (25.4 s) transients of the function deck of commit 58d27c1, with a 0.25 µs
+maximum step, reltol 1e-4 and one thread. In the whole CI run named under Results (`.ci/run` in a clean clone of
+commit 58d27c1 with an empty HOME, which installs its packages, runs pytest, signoff and the four
+faults), signoff's spec rows took 828 s and its faults 475 s; the run took 22.3 minutes of wall
+time and 98 minutes of processor time on 8 cores, within the 30-minute aim.
 
 The charge row cannot pass yet: the bench reports the schematic's step (1.79 mV for 10 mV in at tt)
 and its leak (0.00065 a period at tt, 0.00078 at ff_hot), then exits non-zero because there is no
