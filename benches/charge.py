@@ -22,22 +22,8 @@ LEAK_PERIODS = 12
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+tsc_int1\b.*?^\.ends\b[^\n]*\n?")
 
 BENCH = """
-* supply, reference and clock as in the whole-biquad fixture
-vdd vdd 0 {{vdd}}
-biref 0 iref i={{1e-6*(temper+273.15)/300.15}}
-rref iref 0 100meg
-vphi1 phi1_src 0 pulse(0 {{vdd}} 0 20n 20n 1.98u 40u)
-rphi1 phi1_src phi1 1k
-vphi2 phi2_src 0 pulse(0 {{vdd}} 3u 20n 20n 35.98u 40u)
-rphi2 phi2_src phi2 1k
-
-* default code 13 (01101)
-vhigh high_src 0 {{vdd}}
-rtrim4 0 trim4 10k
-rtrim3 high_src trim3 10k
-rtrim2 high_src trim2 10k
-rtrim1 0 trim1 10k
-rtrim0 high_src trim0 10k
+* supply, reference, clock and the default trim word of the whole-biquad benches
+.include "{sources}"
 
 x_dac iref trim4 trim3 trim2 trim1 trim0 imaster vdd 0 tsc_dac
 x_bias imaster vbn vcm vdd 0 tsc_bias
@@ -70,7 +56,7 @@ wrdata states.txt v(u1) v(v1)
 
 
 def simulate(folder, header, cells, drive, start, periods):
-    deck = f"* tsc_int1 charge bench\n{header}\n{cells}\n" + BENCH.format(drive=drive, start=start, stop=periods * PERIOD)
+    deck = f"* tsc_int1 charge bench\n{header}\n{cells}\n" + BENCH.format(sources=ROOT / "benches" / "sources.sp", drive=drive, start=start, stop=periods * PERIOD)
     run_deck(folder, deck, "states.txt")
     table = np.loadtxt(folder / "states.txt", skiprows=1, ndmin=2)
     if table.shape[1] != 3 or table.shape[0] < 10:

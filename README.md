@@ -175,7 +175,7 @@ pins are driven through 10 kΩ, and `out` carries 2 pF. Each transient starts fr
 point, and the integrating and hold nodes start at the vcm of that operating point. The held output
 is read once a period, 30 µs into it. Every ngspice run uses one thread and `.option seed`, and
 mismatch samples keep their draw between the runs of a trim search because only parameters change.
-benches/fixture.sp holds these sources.
+benches/sources.sp holds these sources, and benches/fixture.sp adds the signal source, the next stage and the macro.
 
 | Bench | Kind | What it measures |
 |---|---|---|
