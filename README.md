@@ -44,7 +44,7 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 58d27c1, which ended SIGNOFF OPEN. Every circuit figure is from the
+made in a clean clone of commit 4ca6a73, which ended SIGNOFF OPEN. Every circuit figure is from the
 schematic (transistors with junction areas and estimated wire loads); nothing is extracted or from
 a model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
 (ff, 70 °C, 1.98 V, low R and C), with supply and temperature crossings for the drift row and ten
@@ -202,9 +202,9 @@ function_typical row must catch. All four were caught in the run above.
 A whole-biquad clock period costs t_p = 0.60 s of processor time at tt, the slope between 20-period
 (13.3 s) and 40-period (25.4 s) transients of the function deck of commit 58d27c1, with a 0.25 µs
 maximum step, reltol 1e-4 and one thread. In the whole CI run named under Results (`.ci/run` in a clean clone of
-commit 58d27c1 with an empty HOME, which installs its packages, runs pytest, signoff and the four
-faults), signoff's spec rows took 828 s and its faults 475 s; the run took 22.3 minutes of wall
-time and 98 minutes of processor time on 8 cores, within the 30-minute aim.
+commit 4ca6a73 with an empty HOME, which installs its packages, runs pytest, signoff and the four
+faults), signoff's spec rows took 845 s and its faults 517 s; the run took 23.3 minutes of wall
+time and 99 minutes of processor time on 8 cores, within the 30-minute aim.
 
 The charge row cannot pass yet: the bench reports the schematic's step (1.79 mV for 10 mV in at tt)
 and its leak (0.00065 a period at tt, 0.00078 at ff_hot), then exits non-zero because there is no
