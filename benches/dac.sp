@@ -1,4 +1,4 @@
-* godtsc trim DAC: imaster at every code into the tsc_bias master diode
+* godtsc trim DAC: imaster at every code into the tsc_bias master diode, and vcm at each code
 .param code=13
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
@@ -25,17 +25,18 @@ rtrim1 trim1_src trim1 10k
 vtrim0 trim0_src 0 {vdd*bit0}
 rtrim0 trim0_src trim0 10k
 
-xdac dac_iref trim4 trim3 trim2 trim1 trim0 imaster vdd 0 tsc_dac
+xdac dac_iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd 0 tsc_dac
 
 * load: the real bias block, its master diode carrying imaster
 vmeter_master master imaster 0
-xbias master vbn vcm vdd 0 tsc_bias
+xbias master icm vbn vcm vdd 0 tsc_bias
 
 .control
 set num_threads=1
-save i(vmeter_master) i(vmeter_ref)
+save i(vmeter_master) i(vmeter_ref) v(vcm)
 
 let current = vector(32)
+let common = vector(32)
 let reference = 0
 let k = 0
 while k < 32
@@ -43,6 +44,7 @@ while k < 32
   reset
   op
   let current[k] = i(vmeter_master)
+  let common[k] = v(vcm)
   if k = 13
     let reference = i(vmeter_ref)
   end
@@ -77,5 +79,13 @@ echo "dac_monotonic = $&monotonic"
 echo "dac_imaster_default_ua = $&imaster_default_ua"
 echo "dac_imaster_code0_ua = $&imaster_code0_ua"
 echo "dac_imaster_code31_ua = $&imaster_code31_ua"
+
+* common mode over the codes
+let vcm_min_v = minimum(common)
+let vcm_max_v = maximum(common)
+let vcm_code_shift_mv = 1e3*(common[31] - common[0])
+echo "vcm_min_v = $&vcm_min_v"
+echo "vcm_max_v = $&vcm_max_v"
+echo "vcm_code_shift_mv = $&vcm_code_shift_mv"
 .endc
 .end

@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 
 * bias at the default code
 bimaster imaster 0 i={1e-6*(temper+273.15)/300.15}
-xbias imaster vbn vcm vdd 0 tsc_bias
+bicm icm 0 i={3/50*1e-6*(temper+273.15)/300.15}
+xbias imaster icm vbn vcm vdd 0 tsc_bias
 
 * two-phase clock, 20 ns edges through 1 kOhm, buffered as in the biquad
 vphi1 phi1_src 0 pulse(0 {vdd} 0 20n 20n 1.98u 40u)

@@ -2,8 +2,8 @@
 .subckt tsc_biquad in out vcm iref phi1 phi2 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * bias and trim
-x_dac iref trim4 trim3 trim2 trim1 trim0 imaster vdd vss tsc_dac
-x_bias imaster vbn vcm vdd vss tsc_bias
+x_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd vss tsc_dac
+x_bias imaster icm vbn vcm vdd vss tsc_bias
 
 * clock
 x_clk phi1 phi2 p1 p1b p2 p2b vdd vss tsc_clk

@@ -1,20 +1,27 @@
-* tsc_dac: trim DAC, imaster = (38 + code)/51 * iref
+* tsc_dac: trim DAC, imaster = (36 + code)/50 * iref, and icm = 3/50 * iref for the common mode
 * Multi-finger junctions follow the kit's convention (0.29 um diffusions, shared between fingers).
-.subckt tsc_dac iref trim4 trim3 trim2 trim1 trim0 imaster vdd vss
+.subckt tsc_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd vss
 
 * A unit is eight 0.42/16 fingers at 2.5 nA each, 1.0% sigma a unit in the kit's mismatch model.
 * Narrow fingers keep the current within 1% from 0.5 V to 0.9 V of drain, and eight of them
-* halve the kit's width-dependent corner shift of threshold between the 1-unit and 51-unit devices.
+* halve the kit's width-dependent corner shift of threshold between the 1-unit and 50-unit devices.
 * L is 16 um because the kit's nfet_01v8 of 0.42/20 fails to converge at ss with no drain voltage.
 * Each branch has a series switch of one 0.42/0.5 finger a unit, so that the drops match.
 
-* input diode, 51 units
-xsw_ref iref vdd ref vss sky130_fd_pr__nfet_01v8 l=0.5 w=21.42 nf=51 ad=3.167 as=3.167 pd=36.92 ps=36.92
-xm_ref ref iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=171.36 nf=408 ad=24.85 as=24.97 pd=289.7 ps=291.1
+* input diode, 50 units
+xsw_ref iref vdd ref vss sky130_fd_pr__nfet_01v8 l=0.5 w=21 nf=50 ad=3.045 as=3.167 pd=35.5 ps=36.92
+xm_ref ref iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=168 nf=400 ad=24.36 as=24.48 pd=284 ps=285.42
 
-* fixed branch, 38 units
-xsw_fix imaster vdd fix vss sky130_fd_pr__nfet_01v8 l=0.5 w=15.96 nf=38 ad=2.314 as=2.436 pd=26.98 ps=28.4
-xm_fix fix iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=127.68 nf=304 ad=18.51 as=18.64 pd=215.8 ps=217.3
+* fixed branch, 36 units
+* 36 rather than 38 widens the span to 1.86 so that both end corners keep twice the mismatch sigma
+* of the centre inside it, at the price of a 2.8% step at code 0.
+xsw_fix imaster vdd fix vss sky130_fd_pr__nfet_01v8 l=0.5 w=15.12 nf=36 ad=2.192 as=2.314 pd=25.56 ps=26.98
+xm_fix fix iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=120.96 nf=288 ad=17.54 as=17.66 pd=204.48 ps=205.9
+
+* common-mode branch, 3 units
+* Taken ahead of the trim, so vcm stays put while the code moves every tail.
+xsw_cm icm vdd cm vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xm_cm cm iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=10.08 nf=24 ad=1.462 as=1.584 pd=17.04 ps=18.46
 
 * binary branches, 1 to 16 units
 xsw_0 imaster trim0 b0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,11 +2,13 @@ import math
 
 import pytest
 
-from godtsc.trim import DEFAULT_CODE, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, search
+from godtsc.trim import DEFAULT_CODE, FIXED_UNITS, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, search
+
+REFERENCE_UNITS = 50
 
 
 def power_plant(f0, slope=0.6):
-    return lambda code: f0 * ((38 + code) / 51) ** slope
+    return lambda code: f0 * ((FIXED_UNITS + code) / REFERENCE_UNITS) ** slope
 
 
 def table_plant(centres):
@@ -26,7 +28,7 @@ def check_bounds(found):
 
 # plants on either side of the target
 
-@pytest.mark.parametrize("f0, code", [(857.0, 28), (1160.0, 2)])
+@pytest.mark.parametrize("f0, code", [(857.0, 29), (1160.0, 3)])
 def test_search_finds_code(f0, code):
     plant = power_plant(f0)
     found = search(plant)
@@ -52,8 +54,8 @@ def test_secant_learns_slope(f0):
 # the nearer of a bracketing pair, with each one nearer in turn
 
 @pytest.mark.parametrize("f0, slope, visited, kept", [
-    (923.0, 0.6, [20, 21], 20), (930.0, 0.5, [20, 21], 21),
-    (920.0, 0.6, [21, 20], 21), (915.0, 0.65, [21, 20], 20)])
+    (941.0, 0.5, [20, 21], 20), (937.0, 0.5, [20, 21], 21),
+    (937.5, 0.5, [21, 20], 21), (924.0, 0.65, [21, 20], 20)])
 def test_keeps_nearer_code(f0, slope, visited, kept):
     plant = power_plant(f0, slope)
     found = search(plant)
@@ -66,7 +68,7 @@ def test_keeps_nearer_code(f0, slope, visited, kept):
 
 # plants that cannot reach the target
 
-@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -16.08), (1500.0, 0, 25.72)])
+@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -16.56), (1500.0, 0, 23.17)])
 def test_unreachable_target_reported(f0, code, error_pct):
     found = search(power_plant(f0))
     check_bounds(found)
