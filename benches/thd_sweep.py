@@ -18,7 +18,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     amplitude = float(os.environ["SIGNOFF_AMPLITUDE"])
-    code = int(os.environ["SIGNOFF_CODE"])
+    code = round(float(os.environ["SIGNOFF_CODE"]))
     bench = Testbench.from_environment(ROOT)
 
     samples = bench.tone(code, temp, vdd, SETTLE_PERIODS + WINDOW, amplitude, TONE_HZ)

@@ -2,12 +2,13 @@ Design review of the godtsc plan
 ================================
 
 The plan was reviewed before design work by reading it against the specification, working concrete
-cases through it by hand and on small per-period numpy models. Nothing in the review was simulated
+cases through it by hand and on small per-period numpy models. Nothing in that review was simulated
 at transistor level. A second reading of the plan found two more cases (S1 and S2), and the first
-transistor-level runs found two more (D1 and D2), whose fixes changed the plan. Those two changes
-have not yet had a review by readers outside the design, so only the runs named beside them cover
-them. Every fix below is already in the circuit or the trim code, and the right-hand column
-names the test or run that covers it.
+transistor-level runs found two more (D1 and D2), whose fixes changed the plan. After the whole biquad
+ran on transistors, a reader outside the design went through the circuit as built, including the D1 and
+D2 changes, by reading, arithmetic, a per-period model and short block simulations, and found C1 to
+C4. Every fix below is in the circuit, the benches or the trim code, and the right-hand column names
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,7 @@ names the test or run that covers it.
        was not named.
      - minor
      - The noise row integrates 500 Hz to 2 kHz and includes the summing stage.
-     - the noise bench (not built yet, listed as pending).
+     - the noise bench (row ``noise``, a stretch row, estimated from .noise of the blocks).
    * - R9
      - ±150 mV on the states holds inputs up to 90 mV peak, not 100 mV.
      - minor
@@ -117,6 +118,42 @@ names the test or run that covers it.
      - The pair is nfet_01v8_lvt, a self-cascode stack whose short top device restores gm/gds to
        about 700.
      - the gm_dc bench at every corner; the thd and q rows at ss_cold.
+   * - C1
+     - The trim range ended at both corners: ff_hot trimmed to code 0 at +0.25% and ss_cold to code 30,
+       while the untrimmed centre spreads with a sigma near 0.8% from mismatch. One fast part in five
+       would then trim above +1%.
+     - serious
+     - The master diode, the vbn copy and the vbn diode of tsc_bias have four times their area, which
+       took the sigma at ss_cold to 0.56% but left 0.80% at ff_hot, where one sample of ten still
+       trimmed to +1.93% at code 0. The corners' spread at one code (1.42 in fc) is set by the MIM
+       corner and the pair's gm at a fixed current, so the DAC's span was widened from 38 to 36 fixed
+       units of 50 (1.86 in current), at the price of a step of about 1.7% in fc at the lowest codes.
+     - ``make corner-mismatch`` (ten samples at ss_cold and ff_hot, table in doc/corner_mismatch.md,
+       all met); the rows ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at
+       least twice the 0.80% sigma between 1 kHz and each end of the range).
+   * - C2
+     - vcm took 6/49 of the trimmed imaster, so it rose to 1.014 V at code 30 at ss, 0 °C, 1.62 V,
+       where the mirror-side input device of tsc_gm runs out of drain voltage above vcm. A transistor
+       run there read −32.4 dBc at 90 mV of input.
+     - serious for the input range
+     - tsc_dac has a common-mode branch of 3 units of iref ahead of the trim, which tsc_bias mirrors
+       1:2 into the vcm load, so vcm no longer moves with the code (0.925 V to 0.975 V over every
+       corner, supply, temperature and code). The same sweep now reads −64.1 dBc at 20 mV and
+       −40.8 dBc at 80 mV.
+     - ``make thd-sweep`` (20 to 90 mV at ss_cold and code 31, table in doc/thd_sweep.md); the rows
+       ``vcm_window`` and ``vcm_window_high`` (DAC bench over every code at each corner, supply and
+       temperature).
+   * - C3
+     - Each tsc_dump is a unity-feedback follower, and the stability bench covered only the tsc_buf
+       loops.
+     - serious against the check
+     - The stability bench opens each dump loop between its dump-side gate and drain (voltage and
+       current injection), in the real steering front end of each integrator with the steering node
+       on the dump node and alone. The margins are 65° to 70° at every corner (65.0° at ff_hot at
+       worst), and these loops now set the row. Reading the closed loop from u, as the buffers are
+       read, comes out about 5° low because u couples straight onto the small dump node.
+     - the row ``buffer_stability`` (``phase_margin_deg`` is the least of eleven loops); the crossing
+       runs (doc/crossings.md).
 
 The plan's H(z) derivation for the stated switch phases, the chosen finger counts (992 Hz, Q 1.99,
 −0.04 dB), power-up, offsets, the DAC's MSB step, junction leakage at 70 °C and the MIM area were

@@ -8,7 +8,7 @@ import sys
 from outside import ROOT, configuration, describe_commit, simulate
 
 AMPLITUDES_MV = (20, 30, 40, 50, 60, 70, 80, 90)
-LINE = re.compile(r"^thd_sweep (\S+) amplitude=([0-9.e-]+)\S*: (.*)$")
+LINE = re.compile(r"^thd_sweep (\S+) amplitude=([0-9.e-]+)[^:]*: (.*)$")
 
 
 def main():

@@ -1,0 +1,65 @@
+# Trim at the corners on mismatch samples
+
+The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with the schematic tsc_int1 and `make corner-mismatch-drawn` with the drawn and extracted one. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2 or the centre gain leaves +/-1 dB.
+
+## With the schematic tsc_int1
+
+`make corner-mismatch` on commit 2b59423 (tsc_int1 without its estimated wire loads, as drawn cells lose them): the trim bench on 10 mismatch samples at each corner, tsc_int1 as its schematic.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 29 | +0.017 | 1.992 | -0.158 | -15.534 | met |
+| ss_cold | 2 | 30 | +0.064 | 1.972 | -0.205 | -16.288 | met |
+| ss_cold | 3 | 28 | +0.308 | 2.035 | +0.051 | -14.414 | met |
+| ss_cold | 4 | 30 | +0.418 | 2.006 | -0.172 | -16.007 | met |
+| ss_cold | 5 | 29 | -0.319 | 1.959 | -0.107 | -15.890 | met |
+| ss_cold | 6 | 30 | +0.061 | 1.947 | -0.156 | -16.355 | met |
+| ss_cold | 7 | 30 | +0.201 | 2.008 | -0.242 | -16.165 | met |
+| ss_cold | 8 | 29 | +0.095 | 2.046 | +0.077 | -15.498 | met |
+| ss_cold | 9 | 29 | -0.070 | 2.008 | -0.271 | -15.652 | met |
+| ss_cold | 10 | 29 | -0.008 | 2.081 | +0.019 | -15.597 | met |
+| ss_cold | sigma of fc at code 13 | | | | | 0.562 | |
+| ff_hot | 1 | 1 | +0.103 | 2.005 | -0.048 | +19.979 | met |
+| ff_hot | 2 | 1 | -0.838 | 1.979 | -0.093 | +18.912 | met |
+| ff_hot | 3 | 0 | -0.314 | 2.034 | +0.117 | +21.563 | met |
+| ff_hot | 4 | 1 | -0.499 | 2.008 | -0.073 | +19.309 | met |
+| ff_hot | 5 | 1 | -0.196 | 1.972 | +0.012 | +19.466 | met |
+| ff_hot | 6 | 2 | +0.838 | 1.972 | +0.024 | +18.812 | met |
+| ff_hot | 7 | 1 | -0.741 | 2.011 | -0.122 | +19.061 | met |
+| ff_hot | 8 | 1 | +0.174 | 2.053 | +0.163 | +19.988 | met |
+| ff_hot | 9 | 1 | -0.014 | 2.019 | -0.163 | +19.815 | met |
+| ff_hot | 10 | 1 | +0.080 | 2.086 | +0.128 | +19.841 | met |
+| ff_hot | sigma of fc at code 13 | | | | | 0.795 | |
+
+
+The sigma of the untrimmed centre at ff_hot (0.80%) sets the limit of the rows trim_range_low and trim_range_high at 1.6%.
+
+## Before the DAC span was widened
+
+The same run on the bias chain at four times its first area, with the DAC at 38 fixed units of 51 (span 1.81), on commit 93bcb2f with the new tsc_bias. One fast sample of ten trims to code 0 at +1.93%.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 28 | -0.346 | 1.991 | -0.169 | -14.578 | met |
+| ss_cold | 2 | 29 | -0.319 | 1.972 | -0.217 | -15.338 | met |
+| ss_cold | 3 | 27 | -0.108 | 2.034 | +0.037 | -13.456 | met |
+| ss_cold | 4 | 29 | +0.021 | 2.005 | -0.184 | -15.057 | met |
+| ss_cold | 5 | 29 | +0.178 | 1.967 | -0.083 | -14.931 | met |
+| ss_cold | 6 | 29 | -0.275 | 1.944 | -0.168 | -15.403 | met |
+| ss_cold | 7 | 29 | -0.084 | 2.006 | -0.253 | -15.212 | met |
+| ss_cold | 8 | 28 | -0.189 | 2.043 | +0.067 | -14.540 | met |
+| ss_cold | 9 | 28 | -0.315 | 2.006 | -0.280 | -14.700 | met |
+| ss_cold | 10 | 28 | -0.262 | 2.078 | +0.010 | -14.640 | met |
+| ss_cold | sigma of fc at code 13 | | | | | 0.564 | |
+| ff_hot | 1 | 0 | +0.506 | 2.009 | -0.029 | +21.491 | met |
+| ff_hot | 2 | 0 | -0.480 | 1.982 | -0.078 | +20.414 | met |
+| ff_hot | 3 | 0 | +1.926 | 2.056 | +0.211 | +23.069 | missed: fc |
+| ff_hot | 4 | 0 | -0.129 | 2.012 | -0.057 | +20.815 | met |
+| ff_hot | 5 | 0 | +0.198 | 1.976 | +0.029 | +20.978 | met |
+| ff_hot | 6 | 0 | -0.587 | 1.959 | -0.032 | +20.311 | met |
+| ff_hot | 7 | 0 | -0.352 | 2.015 | -0.106 | +20.569 | met |
+| ff_hot | 8 | 0 | +0.514 | 2.056 | +0.179 | +21.497 | met |
+| ff_hot | 9 | 0 | +0.409 | 2.023 | -0.143 | +21.325 | met |
+| ff_hot | 10 | 0 | +0.482 | 2.090 | +0.145 | +21.349 | met |
+| ff_hot | sigma of fc at code 13 | | | | | 0.796 | |
+
