@@ -14,4 +14,6 @@ The capacitance comes from the gates on the node. The diode-connected load puts 
 
 The load is three repeated 1-finger instances, which brings the gain to within 0.5% to 0.76% of 1/3 at every corner and supply and temperature crossing. It costs 24 devices in every whole-biquad run.
 
-The time constant is not fixed. Reaching 70 fF would take smaller gates in tsc_gm and tsc_buf or a track buffer under 10 uS. The lag shifts the numerator zero of the held output slightly but changes the magnitude at the centre by less than 0.01 dB, and the trim fit keeps its numerator free, so we leave it as an open point.
+The time constant is not fixed. Reaching 70 fF would take smaller gates in tsc_gm and tsc_buf or a track buffer under 10 uS. The lag shifts the numerator zero of the held output slightly but changes the magnitude at the centre by less than 0.01 dB, and the trim fit keeps its numerator free.
+
+We keep the time constant and hold it with the row sum_lag, at most 0.5 us (a quarter of phase 1) at every corner. The row reads 0.35 to 0.41 us. A slower node would start to leave part of the last phase-1 step out of the held sample, so the row catches a change to the summing stage or the track buffer that adds gate capacitance.
