@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid plot pytest signoff pending test clean
+.PHONY: all typical venv gmid plot layout layout-png pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep clean
 
 all: typical
 
@@ -28,17 +28,40 @@ gmid: venv
 plot: venv
 	$(PYTHON) tools/plot_response.py
 
+# build/gds/tsc_int1.gds, the drawn first integrator, and its picture in doc/
+layout: venv
+	$(PYTHON) layout/tsc_int1.py build/gds/tsc_int1.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/tsc_int1.gds doc/tsc_int1_layout.png
+
+# shortest block benches at the crossings of the ranges, outside CI (doc/crossings.md)
+crossings: venv
+	$(PYTHON) tools/crossings.py -j 2
+
+# trim on ten mismatch samples at ss_cold and ff_hot, outside CI (doc/corner_mismatch.md)
+corner-mismatch: venv
+	$(PYTHON) tools/corner_mismatch.py --jobs 4
+
+corner-mismatch-drawn: venv layout
+	$(PYTHON) tools/corner_mismatch.py --drawn --jobs 4
+
+# THD from 20 to 90 mV peak at ss_cold and code 31, outside CI (doc/thd_sweep.md)
+thd-sweep: venv
+	$(PYTHON) tools/thd_sweep.py --jobs 4
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
+	signoff run signoff/tsc_int1.toml
 	signoff run signoff/godtsc.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: layout pytest signoff pending
 
 clean:
 	rm -rf build

@@ -20,13 +20,15 @@ START = 0.03
 STEP_PERIODS = 3
 LEAK_PERIODS = 12
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+tsc_int1\b.*?^\.ends\b[^\n]*\n?")
+GM = re.compile(r"(?im)^x\S*\s.*\btsc_gm\b")
+OWN_CELLS = ["tsc_gm", "tsc_buf", "tsc_dump", "tsc_dac", "tsc_bias", "tsc_clk"]
 
 BENCH = """
 * supply, reference, clock and the default trim word of the whole-biquad benches
 .include "{sources}"
 
-x_dac iref trim4 trim3 trim2 trim1 trim0 imaster vdd 0 tsc_dac
-x_bias imaster vbn vcm vdd 0 tsc_bias
+x_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd 0 tsc_dac
+x_bias imaster icm vbn vcm vdd 0 tsc_bias
 x_clk phi1 phi2 p1 p1b p2 p2b vdd 0 tsc_clk
 
 * held states pinned, so the integrator alone is measured
@@ -93,19 +95,25 @@ def main():
 
     header = header_path.read_text()
     netlist = netlist_path.read_text()
-    leaves = SUBCKT.sub("", netlist)
-    (folder / "leaf_cells.spice").write_text(leaves)
+
+    # The analog configuration's netlist holds only the extracted tsc_int1, so the fixture's cells
+    # and the schematic's leaves come from cells/ wherever the netlist lacks them.
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+    own = "".join(f'.include "{ROOT / "cells" / name}.spice"\n' for name in OWN_CELLS if name not in defined)
+    found = SUBCKT.search(netlist)
+    drawn = found is not None and not GM.search(found.group(0))
+    (folder / "leaf_cells.spice").write_text(own + SUBCKT.sub("", netlist))
     schematic = f'.include "{folder / "leaf_cells.spice"}"\n.include "{ROOT / "cells" / "tsc_int1.spice"}"'
 
     try:
         step, leak = measure(folder / "schematic", header, schematic)
         print(f"step_schematic_mv = {step * 1e3:.6g}")
         print(f"leak_per_period = {leak:.6g}")
-        if leaves == netlist:
+        if not drawn:
             print("charge: the netlist holds no drawn tsc_int1, so there is nothing to compare "
                   "with the schematic yet", file=sys.stderr)
             return 1
-        drawn_step, drawn_leak = measure(folder / "drawn", header, f'.include "{netlist_path}"')
+        drawn_step, drawn_leak = measure(folder / "drawn", header, f'{own}.include "{netlist_path}"')
     except SimulationError as error:
         print(f"charge: {error}", file=sys.stderr)
         return 1

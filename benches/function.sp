@@ -1,5 +1,4 @@
 * godtsc function: tone gains at the default code
-.include $ROOT/cells/tsc_int1.spice
 .include $ROOT/cells/tsc_int2.spice
 .include $ROOT/cells/tsc_sum.spice
 .include $ROOT/cells/tsc_sh.spice

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * bias at the default code
 bimaster imaster 0 i={1e-6*(temper+273.15)/300.15}
-bicm icm 0 i={3/50*1e-6*(temper+273.15)/300.15}
+bicm icm 0 i={3/48*1e-6*(temper+273.15)/300.15}
 xbias imaster icm vbn vcm vdd 0 tsc_bias
 
 * inputs about vcm, and a test current into the summing node

@@ -1,22 +1,22 @@
-* tsc_dac: trim DAC, imaster = (36 + code)/50 * iref, and icm = 3/50 * iref for the common mode
+* tsc_dac: trim DAC, imaster = (34 + code)/48 * iref, and icm = 3/48 * iref for the common mode
 * Multi-finger junctions follow the kit's convention (0.29 um diffusions, shared between fingers).
 .subckt tsc_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd vss
 
 * A unit is eight 0.42/16 fingers at 2.5 nA each, 1.0% sigma a unit in the kit's mismatch model.
 * Narrow fingers keep the current within 1% from 0.5 V to 0.9 V of drain, and eight of them
-* halve the kit's width-dependent corner shift of threshold between the 1-unit and 50-unit devices.
+* halve the kit's width-dependent corner shift of threshold between the 1-unit and 48-unit devices.
 * L is 16 um because the kit's nfet_01v8 of 0.42/20 fails to converge at ss with no drain voltage.
 * Each branch has a series switch of one 0.42/0.5 finger a unit, so that the drops match.
 
-* input diode, 50 units
-xsw_ref iref vdd ref vss sky130_fd_pr__nfet_01v8 l=0.5 w=21 nf=50 ad=3.045 as=3.167 pd=35.5 ps=36.92
-xm_ref ref iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=168 nf=400 ad=24.36 as=24.48 pd=284 ps=285.42
+* input diode, 48 units
+xsw_ref iref vdd ref vss sky130_fd_pr__nfet_01v8 l=0.5 w=20.16 nf=48 ad=2.923 as=3.045 pd=34.08 ps=35.5
+xm_ref ref iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=161.28 nf=384 ad=23.39 as=23.51 pd=272.64 ps=274.06
 
-* fixed branch, 36 units
-* 36 rather than 38 widens the span to 1.86 so that both end corners keep twice the mismatch sigma
-* of the centre inside it, at the price of a 2.8% step at code 0.
-xsw_fix imaster vdd fix vss sky130_fd_pr__nfet_01v8 l=0.5 w=15.12 nf=36 ad=2.192 as=2.314 pd=25.56 ps=26.98
-xm_fix fix iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=120.96 nf=288 ad=17.54 as=17.66 pd=204.48 ps=205.9
+* fixed branch, 34 units
+* 34 rather than 38 widens the span to 1.91 so that both end corners keep twice the mismatch sigma
+* of the centre inside it with the drawn core, at the price of a 2.9% step at code 0.
+xsw_fix imaster vdd fix vss sky130_fd_pr__nfet_01v8 l=0.5 w=14.28 nf=34 ad=2.071 as=2.192 pd=24.14 ps=25.56
+xm_fix fix iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=114.24 nf=272 ad=16.56 as=16.69 pd=193.12 ps=194.54
 
 * common-mode branch, 3 units
 * Taken ahead of the trim, so vcm stays put while the code moves every tail.

@@ -18,7 +18,8 @@ xdump u1 dump vbn vdd vss tsc_dump nf=9
 
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.83 pF in all because the buffer input, the dump load, the closed switch
-* and the wires add about 0.17 pF on the integrating node at tt, and k is set by the total.
+* and the wiring load the integrating node too (0.17 pF estimated before the core was drawn), and k
+* is set by the total.
 xcint1 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
 xcint2 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
 xcint3 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
@@ -36,12 +37,5 @@ xhp hold p2b v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 
 * Chold, 1 pF
 xchold v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* estimated wire loads
-cw_steer steer vss 15f
-cw_dump dump vss 10f
-cw_u1 u1 vss 20f
-cw_hold hold vss 10f
-cw_v1 v1 vss 15f
 
 .ends tsc_int1

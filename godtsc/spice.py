@@ -41,6 +41,12 @@ def adapt_header(text, temp, vdd):
     return text
 
 
+def own_levels(netlist_text, levels=LEVELS):
+    """The project's levels that the netlist does not define itself (a drawn level comes extracted)."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    return [level for level in levels if level not in defined]
+
+
 def spiceinit():
     """Start-up lines for a run folder, always with one thread.
 
@@ -128,7 +134,8 @@ class Testbench:
     def deck(self, temp, vdd, code, periods, step_amp=0.0, step_at=1.0, tone_amp=0.0, tone_freq=1e3):
         root = self.root.resolve()
         header = adapt_header(Path(self.header).read_text(), temp, vdd)
-        levels = "\n".join(f'.include "{root}/cells/{level}.spice"' for level in LEVELS)
+        levels = own_levels(Path(self.netlist).read_text())
+        levels = "\n".join(f'.include "{root}/cells/{level}.spice"' for level in levels)
         return f"""* godtsc biquad, code {code}, {temp:g} C, {vdd:g} V
 {header.rstrip()}
 .include "{Path(self.netlist).resolve()}"

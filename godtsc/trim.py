@@ -7,7 +7,7 @@ TARGET_HZ = 1000.0
 DEFAULT_CODE = 13
 LOWEST_CODE = 0
 HIGHEST_CODE = 31
-FIXED_UNITS = 36
+FIXED_UNITS = 34
 START_SLOPE = 0.6
 MOST_RUNS = 6
 TOLERANCE_PCT = 1.0
@@ -50,7 +50,7 @@ def search(plant, target=TARGET_HZ, start=DEFAULT_CODE, slope=START_SLOPE, most_
 
     plant(code) returns a centre frequency in hertz or anything with an fc
     attribute (a Fit). The next code comes from a secant on ln fc against
-    ln(36 + code), and the search stops as soon as two adjacent codes bracket
+    ln(34 + code), and the search stops as soon as two adjacent codes bracket
     the target. A code that ends more than tolerance_pct off is returned with
     off_target set, never raised.
     """

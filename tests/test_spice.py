@@ -14,7 +14,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def make_bench(folder, program="ngspice"):
+def make_bench(folder, program="ngspice", netlist="* leaf cells\n"):
+    (folder / "cells.spice").write_text(netlist)
     return spice.Testbench(CASES / "header_tt.spice", folder / "cells.spice", folder / "runs", ROOT, program=program)
 
 
@@ -49,6 +50,20 @@ def test_deck_order(tmp_path):
     assert control.index("op") < control.index("alterparam vic = $&vc") < control.index("reset") < \
         [line.split()[:1] for line in control].index(["tran"])
     assert re.search(r"(?m)^tran 1u 0\.00288 0 5e-07$", deck)
+
+
+def test_drawn_level_comes_from_netlist(tmp_path):
+    drawn = "* extracted\n.subckt tsc_int1 in u1 v1 v2 vcm p1 p1b p2 p2b vbn vdd vss\n.ends\n"
+    deck = make_bench(tmp_path, netlist=drawn).deck(27, 1.8, 13, 72)
+    includes = re.findall(r'(?m)^\.include "(.*)"$', deck)
+    assert f"{ROOT}/cells/tsc_int1.spice" not in includes
+    assert f"{ROOT}/cells/tsc_int2.spice" in includes
+
+
+def test_missing_netlist_fails(tmp_path):
+    bench = spice.Testbench(CASES / "header_tt.spice", tmp_path / "none.spice", tmp_path / "runs", ROOT)
+    with pytest.raises(OSError):
+        bench.deck(27, 1.8, 13, 72)
 
 
 def test_decks_differ_only_in_parameters(tmp_path):

@@ -4,7 +4,7 @@ import pytest
 
 from godtsc.trim import DEFAULT_CODE, FIXED_UNITS, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, search
 
-REFERENCE_UNITS = 50
+REFERENCE_UNITS = 48
 
 
 def power_plant(f0, slope=0.6):
@@ -28,7 +28,7 @@ def check_bounds(found):
 
 # plants on either side of the target
 
-@pytest.mark.parametrize("f0, code", [(857.0, 29), (1160.0, 3)])
+@pytest.mark.parametrize("f0, code", [(857.0, 28), (1160.0, 3)])
 def test_search_finds_code(f0, code):
     plant = power_plant(f0)
     found = search(plant)
@@ -54,8 +54,8 @@ def test_secant_learns_slope(f0):
 # the nearer of a bracketing pair, with each one nearer in turn
 
 @pytest.mark.parametrize("f0, slope, visited, kept", [
-    (941.0, 0.5, [20, 21], 20), (937.0, 0.5, [20, 21], 21),
-    (937.5, 0.5, [21, 20], 21), (924.0, 0.65, [21, 20], 20)])
+    (938.5, 0.5, [20, 21], 20), (934.5, 0.5, [20, 21], 21),
+    (935.5, 0.5, [21, 20], 21), (921.0, 0.65, [21, 20], 20)])
 def test_keeps_nearer_code(f0, slope, visited, kept):
     plant = power_plant(f0, slope)
     found = search(plant)
@@ -68,7 +68,7 @@ def test_keeps_nearer_code(f0, slope, visited, kept):
 
 # plants that cannot reach the target
 
-@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -16.56), (1500.0, 0, 23.17)])
+@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -16.03), (1500.0, 0, 21.96)])
 def test_unreachable_target_reported(f0, code, error_pct):
     found = search(power_plant(f0))
     check_bounds(found)
