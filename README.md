@@ -43,6 +43,8 @@ integrator and summing circuits of that paper.
 
 ## Results
 
+The table below is from the schematic run of commit 4ca6a73, before the bias chain, the DAC (now imaster = (34 + code)/48 * iref, with vcm fed from iref ahead of the trim) and the drawn tsc_int1 changed. No whole sign-off run of the current commit is recorded here yet. The drawn tsc_int1 (doc/tsc_int1_layout.png, 40,194 um2, 1,430 fF of wiring) passes DRC, LVS and charge_drawn (-1.41% to +0.22%) in `signoff run signoff/tsc_int1.toml`. The corner-mismatch, THD-sweep and crossing records are in doc/corner_mismatch.md, doc/thd_sweep.md and doc/crossings.md, each naming its run.
+
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
 made in a clean clone of commit 4ca6a73, which ended SIGNOFF OPEN. Every circuit figure is from the
 schematic (transistors with junction areas and estimated wire loads); nothing is extracted or from
