@@ -126,11 +126,20 @@ the test or run that covers it.
      - The master diode, the vbn copy and the vbn diode of tsc_bias have four times their area, which
        took the sigma at ss_cold to 0.56% but left 0.80% at ff_hot, where one sample of ten still
        trimmed to +1.93% at code 0. The corners' spread at one code (1.42 in fc) is set by the MIM
-       corner and the pair's gm at a fixed current, so the DAC's span was widened from 38 to 36 fixed
-       units of 50 (1.86 in current), at the price of a step of about 1.7% in fc at the lowest codes.
+       corner and the pair's gm at a fixed current, so the DAC's span was widened from 38 fixed units
+       of 51 to 34 of 48 (1.91 in current, enough with the drawn core too), at the price of a step of
+       about 1.8% in fc at the lowest codes.
      - ``make corner-mismatch`` (ten samples at ss_cold and ff_hot, table in doc/corner_mismatch.md,
        all met); the rows ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at
-       least twice the 0.80% sigma between 1 kHz and each end of the range).
+       least twice the 0.80% sigma between 1 kHz and each end of the range; 1.92% and 2.08% with the
+       extracted core in CI).
+   * - C4
+     - CI would pass 30 minutes once every whole-biquad run carries the extracted core.
+     - minor
+     - Measured, not yet fixed: with the extracted tsc_int1 a period costs about 1.2 s against 0.60 s,
+       and CI took 56 minutes and 258 processor-minutes on 8 cores. Long sweeps stay in make targets
+       (corner-mismatch, thd-sweep, crossings). The time is listed as a miss in signoff/pending.
+     - README's verification section, from the clean-clone CI run of commit 812a460.
    * - C2
      - vcm took 6/49 of the trimmed imaster, so it rose to 1.014 V at code 30 at ss, 0 °C, 1.62 V,
        where the mirror-side input device of tsc_gm runs out of drain voltage above vcm. A transistor

@@ -43,53 +43,68 @@ integrator and summing circuits of that paper.
 
 ## Results
 
-The table below is from the schematic run of commit 4ca6a73, before the bias chain, the DAC (now imaster = (34 + code)/48 * iref, with vcm fed from iref ahead of the trim) and the drawn tsc_int1 changed. No whole sign-off run of the current commit is recorded here yet. The drawn tsc_int1 (doc/tsc_int1_layout.png, 40,194 um2, 1,430 fF of wiring) passes DRC, LVS and charge_drawn (-1.41% to +0.22%) in `signoff run signoff/tsc_int1.toml`. The corner-mismatch, THD-sweep and crossing records are in doc/corner_mismatch.md, doc/thd_sweep.md and doc/crossings.md, each naming its run.
-
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 4ca6a73, which ended SIGNOFF OPEN. Every circuit figure is from the
-schematic (transistors with junction areas and estimated wire loads); nothing is extracted or from
-a model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
+made in a clean clone of commit 812a460 with an empty HOME, which ended SIGNOFF OPEN (every failed
+item is on the pending list). Every whole-biquad row runs with tsc_int1 as its drawn layout,
+extracted by signoff (capacitance only), and the other blocks as schematic (transistors with
+junction areas and estimated wire loads); signoff labels such rows "on the schematic" because most
+cells are. The charge row compares the extracted tsc_int1 with its schematic. Nothing is from a
+model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
 (ff, 70 °C, 1.98 V, low R and C), with supply and temperature crossings for the drift row and ten
-mismatch samples at tt. The last seven rows are the project's own; the last of them is from a
-synthesized record of the reference H(z), not from the circuit, and is listed at tt although no
-corner bears on it.
+mismatch samples at tt. The rows after the stretch rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | 0.2762 | % | ss_cold | -0.0231 | 0.2762 | met on the schematic |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.4959 | % | tt sample 10 | -0.3586 | 0.4959 | met on the schematic |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.9067 | % | ss_cold temp=70 vdd=1.62 | -1.9067 | 1.3576 | met on the schematic |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 2.0096 |  | ff_hot | 1.994 | 2.0096 | met on the schematic |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.19 | dB | ss_cold | -0.19 | -0.0249 | met on the schematic |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.2479 | dB | tt sample 10 | -0.2479 | 0.1092 | met on the schematic |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.034 | dB | ss_cold | -60.407 | -56.034 | met on the schematic |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.0914 | uA | tt | 6.0914 | 6.0914 | met on the schematic |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 |  | % |  |  |  | not measured |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.622 | dB | tt | 17.622 | 17.622 | met on the schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.759 | dB | ss_cold | 13.759 | 17.622 | met on the schematic |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 74.595 | deg | ff_hot | 74.595 | 77.123 | met on the schematic |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.5177 | % | tt | -0.5177 | 0.2458 | met on the schematic |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.6499 | % | tt sample 6 | -0.6499 | 0.6015 | met on the schematic |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6297 | % | ss_cold temp=70 vdd=1.62 | -1.6297 | 1.15 | met on the schematic |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 2.0109 |  | ss_cold | 1.9916 | 2.0109 | met on the schematic |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1458 | dB | ss_cold | -0.1458 | -0.0688 | met on the schematic |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3013 | dB | tt sample 6 | -0.3013 | -0.0229 | met on the schematic |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.368 | dB | ff_hot | -63.246 | -58.368 | met on the schematic |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1097 | uA | tt | 6.1097 | 6.1097 | met on the schematic |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -1.4136 | % | ss_cold | -1.4136 | 0.21632 | met on the schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.571 | dB | tt | 17.571 | 17.571 | met on the schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.559 | dB | ss_cold | 13.559 | 17.571 | met on the schematic |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic |
 | Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured |
-| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 |  | uV |  |  |  | not measured (stretch) |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.627 | % | ff_hot | -15.137 | 20.627 | missed on the schematic (stretch) |
-| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.8109 |  | ss_cold | 1.8109 | 1.8154 | met on the schematic |
+| Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 |  |  |  |  |  | not measured |
+| Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 |  |  |  |  |  | not measured |
+| Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 |  |  |  |  |  | not measured |
+| Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
+| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.763 | % | ff_hot | -15.828 | 20.763 | missed on the schematic (stretch) |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic |
 | imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.080153 | LSB | ss_cold | 0.00084994 | 0.080153 | met on the schematic |
+| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.079959 | LSB | ss_cold | 0.0008983 | 0.079959 | met on the schematic |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0088127 | dB | ss_cold | -0.0088127 | -0.0029354 | met on the schematic |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099476 | dB | ss_cold | -0.0099476 | -0.0039582 | met on the schematic |
 | rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 1.9232 | % | ff_hot | 1.9232 | 31.077 | met on the schematic |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.0766 | % | ss_cold | 2.0766 | 47.265 | met on the schematic |
+| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic |
+| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic |
+| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic |
 
 ![Trimmed response at the three corners](doc/response.png)
 
-The plot is generated by tools/plot_response.py (`make plot`) from the held step records that the
-trim bench of the same run left at each corner. It shows the H(z) fitted to the schematic after trim
-against the reference.
+The plot is generated by tools/plot_response.py (`make plot`) from the held step records of an
+earlier run (commit 4ca6a73, schematic) and has not been redrawn for the current circuit.
 
-Trim found code 12 at tt, 30 at ss_cold and 0 at ff_hot. The fast corner therefore ends at the
-bottom of the DAC's range with fc 0.25% high, so a fast part with high mismatch could run out of
-range. The charge row waits for the drawn first integrator, the model row for the real-number model,
-and the noise row (a stretch row) for its bench. The untrimmed spread, also a stretch row, is
-missed at both extreme corners.
+In the same run trim found code 12 at tt, 29 at ss_cold and 1 at ff_hot. The range bench reads fc
+at code 0 1.92% under 1 kHz at ff_hot and fc at code 31 2.08% over it at ss_cold, against twice the
+0.80% sigma of the untrimmed centre that ten samples at ff_hot showed. The model and logic rows wait
+for the real-number model and the phase generator. The untrimmed spread, a stretch row, is missed
+at both end corners (doc/notes/untrimmed-spread.md).
+
+`signoff run signoff/tsc_int1.toml` in the same CI run ended SIGNOFF PASS: no DRC error in the
+kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports), charge_drawn
+from -1.41% (ss_cold) to +0.22% (ff_hot), and its layout fault caught by LVS. The core is
+40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
+
+![tsc_int1 as drawn](doc/tsc_int1_layout.png)
 
 ## Use
 
@@ -127,14 +142,14 @@ every failure is on the pending list.
 | tsc_int2 | gm_c (6), the dump load (6), Cint, the hold buffer, switch and Chold |
 | tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
 | tsc_sh | track buffer, phase-1 switch, 1 pF hold capacitor and an output buffer that drives `out` for the whole period |
-| tsc_dac | 51-unit NMOS diode, 38 fixed units and binary units 1 to 16 |
-| tsc_bias | PMOS master diode, the vbn diode for every tail, vcm from an NMOS diode stack beside a PMOS diode |
+| tsc_dac | 48-unit NMOS diode, 34 fixed units and binary units 1 to 16 for imaster, and 3 units for icm ahead of the trim |
+| tsc_bias | PMOS master diode and vbn copy (2/16 fingers), the vbn diode as a two-device stack, vcm from an NMOS diode stack beside a PMOS diode, fed 1:2 from icm |
 | tsc_clk | inverters that make p1, p1b, p2 and p2b |
 | tsc_biquad | the top level |
 
 Every bias is mirrored from iref. No block is self-biased, so the macro has no start-up circuit.
 
-The circuit departs from the first plan in four places:
+The circuit departs from the first plan in the following places:
 
 - The tsc_gm pair is nfet_01v8_lvt. Regular-threshold pairs starve their tail at ss, 0 °C and 1.62 V
   when both inputs sit 150 mV below vcm. Each side is a self-cascode stack, a short wide device over
@@ -148,7 +163,18 @@ The circuit departs from the first plan in four places:
   bare hold capacitor would lose 3.5 dB to charge sharing (14 dB if the next stage is reset).
   tsc_sh draws 2.1 µA in place of the planned 1.0 µA.
 - vcm comes from an NMOS diode stack in parallel with a PMOS diode, whose temperature drifts cancel,
-  because a single stack spread 0.11 to 0.16 V over the corners.
+  because a single stack spread 0.11 to 0.16 V over the corners. Its current is icm, a share of iref
+  taken ahead of the trim, so vcm does not move with the code (0.93 to 0.98 V everywhere).
+- The DAC sets imaster = (34 + code)/48 · iref, a span of 1.91, so that both end corners keep twice
+  the mismatch sigma of the centre inside the range with the drawn core. The step at code 0 is 2.9%
+  of the current. The master mirror and the vbn diode have four times their first area.
+
+The drawn tsc_int1 (layout/tsc_int1.py, `make layout`) places gm_a (4 fingers) and gm_b (5) in one
+common-centroid row (B A B A B A B A B) with each finger's two pair sides interleaved, and the nine
+tails in a row of their own under the same pattern. Both rows are closed by dummies. The dump pair,
+the hold buffer and the PMOS mirrors have rows of their own, also closed by dummies. Cint is four MIM
+units in a 2 × 2 block with u1 on the top plates, and the switches sit next to the u1 bus, away from
+the clock lines.
 
 The notes in doc/notes/ give the cause and the fix of each design failure met on the way.
 
@@ -164,7 +190,7 @@ spread over the Nyquist band), the fit then reads fc with an rms error of 0.18% 
 where the equation-error fit alone on single records reads 22% high (fit_noise bench, from the
 synthesized record, not the circuit; `signoff sim signoff/godtsc.toml fit_noise --corner tt`).
 fc, Q and the centre gain are read from the fitted H(z). The code search is a secant on ln fc
-against ln(38 + code), clamped to 0 to 31, and stops when two adjacent codes bracket 1 kHz. A code
+against ln(34 + code), clamped to 0 to 31, and stops when two adjacent codes bracket 1 kHz. A code
 that ends more than 1% off is reported as it is. The package is godtsc/ (fit, trim, spectrum and
 spice modules).
 
@@ -183,14 +209,17 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 |---|---|---|
 | function | deck | 10 mV tones at 250 Hz, 1 kHz and 4 kHz at code 13, 100 periods to settle, 200 held samples each |
 | current | deck | supply current averaged over five periods |
-| stability | deck | loop gain of the four buffers with their real loads, switch open and closed |
+| stability | deck | loop gain of every buffer with its real loads, switch open and closed, and of both dump loops opened inside tsc_dump |
+| range | command | fc at codes 0 and 31 at 27 °C and 1.8 V |
+| noise | command | .noise of the blocks, folded as sampled data and carried to the output, 500 Hz to 2 kHz (an estimate; tsc_int1 as schematic) |
 | trim | command | trim search at 27 °C and 1.8 V, then a step fit with the code held at the run's supply and temperature |
 | thd | command | trim search, then a 20 mV tone at 1 kHz, 100 periods before 250 held samples |
 | charge | command | step per phase 1 and leak a period of tsc_int1, drawn against schematic |
-| dac, switch | deck | DAC span, DNL and monotonicity; switch on-conductance over vcm ± 150 mV and off-leakage |
+| dac, switch | deck | DAC span, DNL, monotonicity and vcm over every code; switch on-conductance over vcm ± 150 mV and off-leakage |
 | sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
 | fit_noise | command | the trim fit on 200 synthesized step readings, each 16 steps averaged with 150 µV rms of white noise a sample; no circuit, so no corner |
-| gm_dc, bias, sum, sh | deck | block figures while designing (no row uses them) |
+| sum | deck | summing-stage gains and time constant |
+| gm_dc, bias, sh, int2 | deck | block figures while designing and at the crossings (no row uses them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
 the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the
@@ -198,20 +227,30 @@ code search on plants on either side of 1 kHz and on one that cannot reach it, t
 the errors raised for a truncated record and for a missing or garbled simulation output. One case
 runs the whole biquad in ngspice for ten periods. signoff then plants four faults in copies of the
 project: three in the trim code (swapped denominator coefficients, a flipped a1, a halved clock),
-which the pytest cases must catch, and the k12 transconductor's inputs swapped, which the
-function_typical row must catch. All four were caught in the run above.
+which the pytest cases must catch, and the k21 transconductor's inputs swapped in tsc_int2, which
+the function_typical row must catch. signoff/tsc_int1.toml plants a mistyped finger pattern in
+the layout script, which its LVS must catch.
 
-A whole-biquad clock period costs t_p = 0.60 s of processor time at tt, the slope between 20-period
-(13.3 s) and 40-period (25.4 s) transients of the function deck of commit 58d27c1, with a 0.25 µs
-maximum step, reltol 1e-4 and one thread. In the whole CI run named under Results (`.ci/run` in a clean clone of
-commit 4ca6a73 with an empty HOME, which installs its packages, runs pytest, signoff and the four
-faults), signoff's spec rows took 845 s and its faults 517 s; the run took 23.3 minutes of wall
-time and 99 minutes of processor time on 8 cores, within the 30-minute aim.
+With the extracted core a whole-biquad clock period costs about t_p = 1.2 s, read from the trim
+bench at tt in the CI run named under Results (two step runs of 73 periods in 182 s of wall time,
+one ngspice thread on a fully loaded 8-core machine), against 0.60 s on the schematic before. The
+extracted tsc_int1 carries every drawn finger as a device of its own, so it costs two to four times
+the schematic's time a period.
 
-The charge row cannot pass yet: the bench reports the schematic's step (1.79 mV for 10 mV in at tt)
-and its leak (0.00065 a period at tt, 0.00078 at ff_hot), then exits non-zero because there is no
-drawn tsc_int1 to compare. The crossings of the ranges outside CI were run for tsc_dac, tsc_bias,
-tsc_sum and tsc_sh, not yet for the transconductors and integrators, and signoff/pending says so.
+That CI run (`.ci/run` in a clean clone of commit 812a460 with an empty HOME, which installs its
+packages, builds the layout, runs pytest, both signoff configurations and their five faults) took
+56.3 minutes of wall time and 258 minutes of processor time on 8 cores. signoff's spec rows of
+godtsc took 2,182 s and its faults 1,114 s, most of it the k21 fault's rerun of the function bench
+at tt. This is over the 30-minute aim and over the 180 minutes of processor time that keep a 2-core
+machine inside CI's 120-minute limit, so it stands as a miss in signoff/pending.
+
+Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
+tsc_int2 at the four crossings of the ranges (doc/crossings.md, schematic). Every loop keeps at
+least 60° and every integrator step and leak stays in range. Four gm_dc figures land 0.001% to
+0.23% outside the span of the three corners, which no row uses, and they are recorded as misses.
+`make corner-mismatch` (doc/corner_mismatch.md) and `make thd-sweep` (doc/thd_sweep.md, input range
+80 mV peak at -40 dBc at ss_cold and code 31) were run on the schematic with the DAC of 36 units of
+50, before the last change to 34 of 48. `make corner-mismatch-drawn` has not been run yet.
 
 ## Layout of the tree
 
