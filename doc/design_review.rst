@@ -133,13 +133,6 @@ the test or run that covers it.
        all met); the rows ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at
        least twice the 0.80% sigma between 1 kHz and each end of the range; 1.92% and 2.08% with the
        extracted core in CI).
-   * - C4
-     - CI would pass 30 minutes once every whole-biquad run carries the extracted core.
-     - minor
-     - Measured, not yet fixed: with the extracted tsc_int1 a period costs about 1.2 s against 0.60 s,
-       and CI took 56 minutes and 258 processor-minutes on 8 cores. Long sweeps stay in make targets
-       (corner-mismatch, thd-sweep, crossings). The time is listed as a miss in signoff/pending.
-     - README's verification section, from the clean-clone CI run of commit 812a460.
    * - C2
      - vcm took 6/49 of the trimmed imaster, so it rose to 1.014 V at code 30 at ss, 0 °C, 1.62 V,
        where the mirror-side input device of tsc_gm runs out of drain voltage above vcm. A transistor
@@ -163,6 +156,13 @@ the test or run that covers it.
        read, comes out about 5° low because u couples straight onto the small dump node.
      - the row ``buffer_stability`` (``phase_margin_deg`` is the least of eleven loops); the crossing
        runs (doc/crossings.md).
+   * - C4
+     - CI would pass 30 minutes once every whole-biquad run carries the extracted core.
+     - minor
+     - Measured, not yet fixed: with the extracted tsc_int1 a period costs about 1.2 s against 0.60 s,
+       and CI took 56 minutes and 258 processor-minutes on 8 cores. Long sweeps stay in make targets
+       (corner-mismatch, thd-sweep, crossings). The time is listed as a miss in signoff/pending.
+     - README's verification section, from the clean-clone CI run of commit 812a460.
 
 The plan's H(z) derivation for the stated switch phases, the chosen finger counts (992 Hz, Q 1.99,
 −0.04 dB), power-up, offsets, the DAC's MSB step, junction leakage at 70 °C and the MIM area were
