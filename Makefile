@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid plot layout layout-png pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep clean
+.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep clean
 
 all: typical
 
@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # whole biquad at tt: selectivity at the default code, then fc, Q and centre gain after trim
-typical: venv
+typical: venv extracted
 	signoff sim signoff/godtsc.toml function --corner tt
 	signoff sim signoff/godtsc.toml trim --corner tt
 
@@ -32,6 +32,11 @@ plot: venv
 layout: venv
 	$(PYTHON) layout/tsc_int1.py build/gds/tsc_int1.gds
 
+# tsc_int1 extracted by signoff, with its parallel fingers merged for the whole-biquad benches
+extracted: layout
+	signoff extract signoff/tsc_int1.toml tsc_int1
+	$(PYTHON) tools/merge_fingers.py build/extracted/tsc_int1.spice build/extracted/tsc_int1_merged.spice
+
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/tsc_int1.gds doc/tsc_int1_layout.png
 
@@ -43,7 +48,7 @@ crossings: venv
 corner-mismatch: venv
 	$(PYTHON) tools/corner_mismatch.py --jobs 4
 
-corner-mismatch-drawn: venv layout
+corner-mismatch-drawn: venv extracted
 	$(PYTHON) tools/corner_mismatch.py --drawn --jobs 4
 
 # THD from 20 to 90 mV peak at ss_cold and code 31, outside CI (doc/thd_sweep.md)
@@ -53,7 +58,7 @@ thd-sweep: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv extracted
 	signoff run signoff/tsc_int1.toml
 	signoff run signoff/godtsc.toml
 

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "godtsc.limits.toml"
 LEAVES = ["tsc_gm", "tsc_buf", "tsc_dump", "tsc_dac", "tsc_bias", "tsc_clk"]
-DRAWN = '[[cell]]\nname = "tsc_int1"\nlayout = "build/gds/tsc_int1.gds"\nschematic = "cells/tsc_int1.spice"\n'
+DRAWN = ('[[cell]]\nname = "tsc_int1"\nlayout = "build/gds/tsc_int1.gds"\nschematic = "cells/tsc_int1.spice"\n'
+         'extracted = "build/extracted/tsc_int1_merged.spice"\n')
 
 
 def _value(value):
