@@ -44,9 +44,9 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 812a460 with an empty HOME, which ended SIGNOFF OPEN (every failed
+made in a clean clone of commit e79efb0 with an empty HOME, which ended SIGNOFF OPEN (every failed
 item is on the pending list). Every whole-biquad row runs with tsc_int1 as its drawn layout,
-extracted by signoff (capacitance only), and the other blocks as schematic (transistors with
+extracted by signoff (capacitance only) with its parallel fingers merged, and the other blocks as schematic (transistors with
 junction areas and estimated wire loads); signoff labels such rows "on the schematic" because most
 cells are. The charge row compares the extracted tsc_int1 with its schematic. Nothing is from a
 model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
@@ -55,17 +55,17 @@ mismatch samples at tt. The rows after the stretch rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.5177 | % | tt | -0.5177 | 0.2458 | met on the schematic |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.6499 | % | tt sample 6 | -0.6499 | 0.6015 | met on the schematic |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6297 | % | ss_cold temp=70 vdd=1.62 | -1.6297 | 1.15 | met on the schematic |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 2.0109 |  | ss_cold | 1.9916 | 2.0109 | met on the schematic |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1458 | dB | ss_cold | -0.1458 | -0.0688 | met on the schematic |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3013 | dB | tt sample 6 | -0.3013 | -0.0229 | met on the schematic |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.368 | dB | ff_hot | -63.246 | -58.368 | met on the schematic |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1097 | uA | tt | 6.1097 | 6.1097 | met on the schematic |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -1.4136 | % | ss_cold | -1.4136 | 0.21632 | met on the schematic |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6007 | % | ff_hot | -0.6007 | -0.1498 | met on the schematic |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.5842 | % | tt sample 4 | -0.5319 | 0.5842 | met on the schematic |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6716 | % | ss_cold temp=70 vdd=1.62 | -1.6716 | 1.1837 | met on the schematic |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9927 |  | ss_cold | 1.9927 | 1.9999 | met on the schematic |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.181 | dB | ss_cold | -0.181 | -0.0722 | met on the schematic |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3304 | dB | tt sample 5 | -0.3304 | 0.2167 | met on the schematic |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.316 | dB | ff_hot | -62.906 | -58.316 | met on the schematic |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1096 | uA | tt | 6.1096 | 6.1096 | met on the schematic |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.65423 | % | ff_hot | -0.65423 | -0.34358 | met on the schematic |
 | Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.571 | dB | tt | 17.571 | 17.571 | met on the schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.559 | dB | ss_cold | 13.559 | 17.571 | met on the schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.682 | dB | ss_cold | 13.682 | 17.571 | met on the schematic |
 | Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic |
 | Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured |
 | Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 |  |  |  |  |  | not measured |
@@ -74,16 +74,16 @@ mismatch samples at tt. The rows after the stretch rows are the project's own.
 | Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.763 | % | ff_hot | -15.828 | 20.763 | missed on the schematic (stretch) |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.079 | % | ff_hot | -15.367 | 20.079 | missed on the schematic (stretch) |
 | imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic |
 | imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.079959 | LSB | ss_cold | 0.0008983 | 0.079959 | met on the schematic |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099476 | dB | ss_cold | -0.0099476 | -0.0039582 | met on the schematic |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099096 | dB | ss_cold | -0.0099096 | -0.0039736 | met on the schematic |
 | rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 1.9232 | % | ff_hot | 1.9232 | 31.077 | met on the schematic |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.0766 | % | ss_cold | 2.0766 | 47.265 | met on the schematic |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.5083 | % | ff_hot | 2.5083 | 30.68 | met on the schematic |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.6075 | % | ss_cold | 2.6075 | 46.482 | met on the schematic |
 | Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic |
 | Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic |
 | Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic |
@@ -93,8 +93,8 @@ mismatch samples at tt. The rows after the stretch rows are the project's own.
 The plot is generated by tools/plot_response.py (`make plot`) from the held step records of an
 earlier run (commit 4ca6a73, schematic) and has not been redrawn for the current circuit.
 
-In the same run trim found code 12 at tt, 29 at ss_cold and 1 at ff_hot. The range bench reads fc
-at code 0 1.92% under 1 kHz at ff_hot and fc at code 31 2.08% over it at ss_cold, against twice the
+In the same run trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc
+at code 0 2.51% under 1 kHz at ff_hot and fc at code 31 2.61% over it at ss_cold, against twice the
 0.80% sigma of the untrimmed centre that ten samples at ff_hot showed. The model and logic rows wait
 for the real-number model and the phase generator. The untrimmed spread, a stretch row, is missed
 at both end corners (doc/notes/untrimmed-spread.md).
@@ -231,18 +231,25 @@ which the pytest cases must catch, and the k21 transconductor's inputs swapped i
 the function_typical row must catch. signoff/tsc_int1.toml plants a mistyped finger pattern in
 the layout script, which its LVS must catch.
 
-With the extracted core a whole-biquad clock period costs about t_p = 1.2 s, read from the trim
-bench at tt in the CI run named under Results (two step runs of 73 periods in 182 s of wall time,
-one ngspice thread on a fully loaded 8-core machine), against 0.60 s on the schematic before. The
-extracted tsc_int1 carries every drawn finger as a device of its own, so it costs two to four times
-the schematic's time a period.
+The whole-biquad benches take tsc_int1 from tools/merge_fingers.py (`make extracted`), which
+merges the parallel fingers of signoff's extraction into one multi-finger device each, as the
+schematic writes them, and drops the shorted dummies. Every wiring capacitor is kept, and signoff
+checks that this netlist matches the schematic. Simulated finger by finger, the extracted core cost
+about 1.2 s of processor time a period at tt against 0.60 s for the schematic (CI run of commit
+812a460), and merged it costs about 0.6 s (the trim bench at tt of the run named under Results,
+two step runs of 73 periods in 90 s). At tt the range bench reads the same fc with both netlists
+(822.0 and 1226.4 Hz). At the end corners the merged netlist reads the range margins 0.6% wider
+(2.51% and 2.61% against 1.92% and 2.08% in the run of 812a460), because the kit shifts the
+threshold at a corner by an amount that depends on the width of each instance, so separate 0.42 µm
+fingers move more than one device of the same total width. The charge row in this configuration
+compares the merged netlist with the schematic. signoff/tsc_int1.toml judges charge_drawn on the
+finger-by-finger extraction.
 
-That CI run (`.ci/run` in a clean clone of commit 812a460 with an empty HOME, which installs its
-packages, builds the layout, runs pytest, both signoff configurations and their five faults) took
-56.3 minutes of wall time and 258 minutes of processor time on 8 cores. signoff's spec rows of
-godtsc took 2,182 s and its faults 1,114 s, most of it the k21 fault's rerun of the function bench
-at tt. This is over the 30-minute aim and over the 180 minutes of processor time that keep a 2-core
-machine inside CI's 120-minute limit, so it stands as a miss in signoff/pending.
+The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
+packages, builds and extracts the layout, runs pytest, both signoff configurations and their five
+faults) took 30.7 minutes of wall time and 136 minutes of processor time on 8 cores. signoff's spec
+rows of godtsc took 1,142 s and its faults 577 s, most of it the k21 fault's rerun of the function
+bench at tt. That keeps a 2-core machine within CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
 tsc_int2 at the four crossings of the ranges (doc/crossings.md, schematic). Every loop keeps at

@@ -10,7 +10,7 @@ The stretch row untrimmed_spread asks for the centre at the default code within 
 | 2 | bias chain of tsc_bias at four times its area, same DAC | -13.5% to -15.4% | +20.3% to +23.1% | `make corner-mismatch`, ten samples each, DAC of 38 units (doc/corner_mismatch.md) |
 | 3 | DAC of 36 fixed units of 50, default code 13 at 0.98 iref, which centres the two corners in ln fc | -15.7% | +19.8% | `signoff sim signoff/godtsc.toml trim --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8` on commit 2e374d0 |
 
-The best figure is the third, +19.8% at ff_hot. With the final DAC of 34 fixed units of 48 and the extracted tsc_int1, the CI run of commit 812a460 reads -15.8% at ss_cold and +20.8% at ff_hot.
+The best figure is the third, +19.8% at ff_hot. With the final DAC of 34 fixed units of 48 and the extracted tsc_int1, the CI run of commit 812a460 reads -15.8% at ss_cold and +20.8% at ff_hot, and that of commit e79efb0 (fingers merged) -15.4% and +20.1%.
 
 ## Cause
 
