@@ -49,7 +49,7 @@ def main():
     axes.set_ylim(-30, 3)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Trimmed response, schematic, fitted from the held step", fontsize=9)
+    axes.set_title("Trimmed response, extracted tsc_int1, fitted from the held step", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
