@@ -129,10 +129,10 @@ the test or run that covers it.
        corner and the pair's gm at a fixed current, so the DAC's span was widened from 38 fixed units
        of 51 to 34 of 48 (1.91 in current, enough with the drawn core too), at the price of a step of
        about 1.8% in fc at the lowest codes.
-     - ``make corner-mismatch`` (ten samples at ss_cold and ff_hot, table in doc/corner_mismatch.md,
-       all met); the rows ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at
-       least twice the 0.80% sigma between 1 kHz and each end of the range; 2.51% and 2.61% with the
-       extracted core in CI).
+     - ``make corner-mismatch`` and ``make corner-mismatch-drawn`` (ten samples at ss_cold and ff_hot,
+       schematic and drawn core, table in doc/corner_mismatch.md, all met); the rows
+       ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at least 2.2%, twice
+       the 1.06% sigma of the drawn core's samples; 2.51% and 2.61% with the extracted core).
    * - C2
      - vcm took 6/49 of the trimmed imaster, so it rose to 1.014 V at code 30 at ss, 0 °C, 1.62 V,
        where the mirror-side input device of tsc_gm runs out of drain voltage above vcm. A transistor

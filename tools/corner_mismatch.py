@@ -75,6 +75,7 @@ def main():
     arguments = parser.parse_args()
 
     kind = "drawn" if arguments.drawn else "schematic"
+    description = "drawn and extracted, with its fingers merged" if arguments.drawn else "as its schematic"
     text = configuration("trim on mismatch samples at the slow and fast corners, outside sign-off", "trim",
                          "python3 benches/trim.py", arguments.drawn, ROW.format(samples=arguments.samples))
     folder = ROOT / "build" / "corner_mismatch" / kind
@@ -90,7 +91,7 @@ def main():
         return 1
 
     run = (f"`make corner-mismatch{'-drawn' if arguments.drawn else ''}` on commit {describe_commit()}: the trim bench "
-           f"on {arguments.samples} mismatch samples at each corner, tsc_int1 as its {kind}.")
+           f"on {arguments.samples} mismatch samples at each corner, tsc_int1 {description}.")
     title = "With the drawn and extracted tsc_int1" if arguments.drawn else "With the schematic tsc_int1"
     print(table(results, title, run))
     return 0

@@ -82,8 +82,8 @@ mismatch samples at tt. The rows after the stretch rows are the project's own.
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
 | 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099096 | dB | ss_cold | -0.0099096 | -0.0039736 | met on the schematic |
 | rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.5083 | % | ff_hot | 2.5083 | 30.68 | met on the schematic |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 | 2.6075 | % | ss_cold | 2.6075 | 46.482 | met on the schematic |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 (now 2.2) | 2.5083 | % | ff_hot | 2.5083 | 30.68 | met on the schematic |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 0.80% sigma of the untrimmed centre over ten samples at ff_hot (make corner-mismatch) (transistors) | at least 1.6 (now 2.2) | 2.6075 | % | ss_cold | 2.6075 | 46.482 | met on the schematic |
 | Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic |
 | Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic |
 | Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic |
@@ -96,7 +96,10 @@ H(z) fitted after trim against the reference.
 
 In the same run trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc
 at code 0 2.51% under 1 kHz at ff_hot and fc at code 31 2.61% over it at ss_cold, against twice the
-0.80% sigma of the untrimmed centre that ten samples at ff_hot showed. The model and logic rows wait
+1.06% sigma of the untrimmed centre that ten samples at ff_hot showed with the drawn core. After that
+run the two rows were tightened from 1.6% (twice the 0.80% of the schematic samples) to 2.2%, and
+`signoff sim signoff/godtsc.toml range` on commit 0feca2b with the new limits read the same 2.51%
+and 2.61%. The model and logic rows wait
 for the real-number model and the phase generator. The untrimmed spread, a stretch row, is missed
 at both end corners (doc/notes/untrimmed-spread.md).
 
@@ -256,9 +259,13 @@ Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump
 tsc_int2 at the four crossings of the ranges (doc/crossings.md, schematic). Every loop keeps at
 least 60° and every integrator step and leak stays in range. Four gm_dc figures land 0.001% to
 0.23% outside the span of the three corners, which no row uses, and they are recorded as misses.
-`make corner-mismatch` (doc/corner_mismatch.md) and `make thd-sweep` (doc/thd_sweep.md, input range
-80 mV peak at -40 dBc at ss_cold and code 31) were run on the schematic with the DAC of 36 units of
-50, before the last change to 34 of 48. `make corner-mismatch-drawn` has not been run yet.
+`make corner-mismatch` and `make corner-mismatch-drawn` ran the trim bench on ten mismatch samples
+at ss_cold and at ff_hot on commit 0feca2b, with the schematic and with the drawn core
+(doc/corner_mismatch.md). All 40 samples trim within 1% with Q and the centre gain in their limits
+(worst -0.87% at ff_hot with the drawn core). The untrimmed sigma is 0.56% and 0.79% on the
+schematic and 0.75% and 1.06% with the drawn core. `make thd-sweep` (doc/thd_sweep.md, input range
+80 mV peak at -40 dBc at ss_cold and code 31) was run on the schematic with the DAC of 36 units of
+50, before the last change to 34 of 48, and has not been repeated.
 
 ## Layout of the tree
 

@@ -2,7 +2,71 @@
 
 The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with the schematic tsc_int1 and `make corner-mismatch-drawn` with the drawn and extracted one. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2 or the centre gain leaves +/-1 dB.
 
+## With the drawn and extracted tsc_int1
+
+`make corner-mismatch-drawn` on commit 0feca2b: the trim bench on 10 mismatch samples at each corner, tsc_int1 drawn and extracted, with its fingers merged.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 27 | -0.296 | 2.003 | -0.031 | -14.642 | met |
+| ss_cold | 2 | 30 | +0.438 | 1.971 | -0.008 | -16.497 | met |
+| ss_cold | 3 | 28 | +0.104 | 2.001 | +0.034 | -15.108 | met |
+| ss_cold | 4 | 28 | -0.359 | 1.931 | -0.357 | -15.577 | met |
+| ss_cold | 5 | 29 | +0.328 | 1.964 | -0.414 | -15.823 | met |
+| ss_cold | 6 | 28 | -0.064 | 1.995 | -0.140 | -15.285 | met |
+| ss_cold | 7 | 28 | +0.287 | 2.001 | -0.074 | -14.927 | met |
+| ss_cold | 8 | 29 | -0.055 | 1.926 | -0.181 | -16.183 | met |
+| ss_cold | 9 | 29 | +0.083 | 1.983 | +0.144 | -16.034 | met |
+| ss_cold | 10 | 30 | -0.021 | 1.931 | -0.404 | -17.023 | met |
+| ss_cold | sigma of fc at code 13 | | | | | 0.745 | |
+| ff_hot | 1 | 1 | +0.252 | 2.018 | +0.113 | +21.107 | met |
+| ff_hot | 2 | 2 | -0.277 | 1.981 | +0.106 | +18.477 | met |
+| ff_hot | 3 | 1 | -0.287 | 2.010 | +0.104 | +20.477 | met |
+| ff_hot | 4 | 1 | -0.867 | 1.942 | -0.231 | +19.828 | met |
+| ff_hot | 5 | 2 | +0.811 | 1.984 | -0.216 | +19.445 | met |
+| ff_hot | 6 | 1 | -0.602 | 2.004 | -0.020 | +20.173 | met |
+| ff_hot | 7 | 1 | -0.058 | 2.007 | +0.000 | +20.738 | met |
+| ff_hot | 8 | 2 | +0.213 | 1.947 | -0.035 | +18.954 | met |
+| ff_hot | 9 | 2 | +0.502 | 2.001 | +0.271 | +19.152 | met |
+| ff_hot | 10 | 2 | -0.837 | 1.943 | -0.276 | +17.728 | met |
+| ff_hot | sigma of fc at code 13 | | | | | 1.060 | |
+
 ## With the schematic tsc_int1
+
+`make corner-mismatch` on commit 0feca2b: the trim bench on 10 mismatch samples at each corner, tsc_int1 as its schematic.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 28 | +0.250 | 1.994 | -0.149 | -15.067 | met |
+| ss_cold | 2 | 29 | +0.338 | 1.975 | -0.197 | -15.822 | met |
+| ss_cold | 3 | 27 | +0.426 | 2.036 | +0.052 | -13.943 | met |
+| ss_cold | 4 | 28 | -0.252 | 2.000 | -0.203 | -15.539 | met |
+| ss_cold | 5 | 28 | -0.092 | 1.961 | -0.100 | -15.427 | met |
+| ss_cold | 6 | 29 | +0.271 | 1.949 | -0.151 | -15.887 | met |
+| ss_cold | 7 | 28 | -0.459 | 2.002 | -0.273 | -15.696 | met |
+| ss_cold | 8 | 28 | +0.301 | 2.048 | +0.084 | -15.030 | met |
+| ss_cold | 9 | 28 | +0.177 | 2.010 | -0.262 | -15.186 | met |
+| ss_cold | 10 | 28 | +0.224 | 2.083 | +0.026 | -15.133 | met |
+| ss_cold | sigma of fc at code 13 | | | | | 0.563 | |
+| ff_hot | 1 | 1 | -0.227 | 2.002 | -0.062 | +20.651 | met |
+| ff_hot | 2 | 2 | +0.625 | 1.992 | -0.032 | +19.593 | met |
+| ff_hot | 3 | 0 | -0.748 | 2.030 | +0.100 | +22.227 | met |
+| ff_hot | 4 | 1 | -0.823 | 2.005 | -0.086 | +19.984 | met |
+| ff_hot | 5 | 1 | -0.521 | 1.969 | -0.001 | +20.133 | met |
+| ff_hot | 6 | 2 | +0.611 | 1.970 | +0.014 | +19.483 | met |
+| ff_hot | 7 | 2 | +0.753 | 2.025 | -0.061 | +19.748 | met |
+| ff_hot | 8 | 1 | -0.150 | 2.049 | +0.149 | +20.662 | met |
+| ff_hot | 9 | 1 | -0.341 | 2.015 | -0.178 | +20.486 | met |
+| ff_hot | 10 | 1 | -0.248 | 2.082 | +0.114 | +20.509 | met |
+| ff_hot | sigma of fc at code 13 | | | | | 0.790 | |
+
+The sigma of the untrimmed centre at ff_hot with the drawn core (1.06%) sets the limit of the rows trim_range_low and trim_range_high at 2.2%. The same ten draws give 0.79% on the schematic, and ten samples leave about a quarter of uncertainty on a sigma, so we take the larger.
+
+## Earlier runs
+
+Both runs below are on the schematic, before the DAC reached 34 fixed units of 48.
+
+### DAC of 36 fixed units of 50
 
 `make corner-mismatch` on commit 2b59423 (tsc_int1 without its estimated wire loads, as drawn cells lose them): the trim bench on 10 mismatch samples at each corner, tsc_int1 as its schematic.
 
@@ -32,9 +96,8 @@ The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim 
 | ff_hot | sigma of fc at code 13 | | | | | 0.795 | |
 
 
-The sigma of the untrimmed centre at ff_hot (0.80%) sets the limit of the rows trim_range_low and trim_range_high at 1.6%.
 
-## Before the DAC span was widened
+### DAC of 38 fixed units of 51
 
 The same run on the bias chain at four times its first area, with the DAC at 38 fixed units of 51 (span 1.81), on commit 93bcb2f with the new tsc_bias. One fast sample of ten trims to code 0 at +1.93%.
 
