@@ -256,9 +256,32 @@ rows of godtsc took 1,142 s and its faults 577 s, most of it the k21 fault's rer
 bench at tt. That keeps a 2-core machine within CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
-tsc_int2 at the four crossings of the ranges (doc/crossings.md, schematic). Every loop keeps at
-least 60° and every integrator step and leak stays in range. Four gm_dc figures land 0.001% to
-0.23% outside the span of the three corners, which no row uses, and they are recorded as misses.
+tsc_int2 at the four crossings of the ranges on the schematic (commit 2b59423 with the dump loops
+added, before the DAC reached 34 of 48; doc/crossings.md has every figure). tsc_gm is judged against
+the span of its figures at the three corners, the loops against 60° and the integrators against a
+leak under 0.002 a period.
+
+| Block (bench) | ss, 0 °C, 1.98 V, high R and C | ff, 70 °C, 1.62 V, low R and C | ss, 0 °C, 1.62 V, low R and C | ff, 70 °C, 1.98 V, high R and C |
+|---|---|---|---|---|
+| tsc_gm (gm_dc) | gm 0.2208 µS, 0.23% over the corners' span, gm ratio of 4 fingers and headroom 0.001% and 0.19% outside (missed) | gm 0.2129 µS, 0.17% under the span (missed) | met | met |
+| tsc_buf (stability) | least margin 76.7° (met) | 74.9° (met) | 75.3° (met) | 76.6° (met) |
+| tsc_dump (stability) | least margin 66.1° (met) | 65.3° (met) | 66.4° (met) | 65.0° (met) |
+| tsc_int1 (charge, schematic part) | step 1.509 mV, leak 0.00064 (met) | 2.093 mV, 0.00074 (met) | 1.882 mV, 0.00080 (met) | 1.679 mV, 0.00064 (met) |
+| tsc_int2 (int2) | step 2.262 mV, leak 0.00041 (met) | 3.130 mV, 0.00050 (met) | 2.821 mV, 0.00058 (met) | 2.511 mV, 0.00045 (met) |
+
+The gm_dc misses are the supply moving a finger's gm by about ±0.2% through the drain voltages at
+a fixed process and temperature. No row uses these figures and the integrator steps stay inside the
+corners' span, so the block was not changed.
+
+The trim on mismatch samples at the end corners (`make corner-mismatch` and
+`make corner-mismatch-drawn`, commit 0feca2b, ten samples each, doc/corner_mismatch.md) reads:
+
+| tsc_int1 | Corner | Codes | fc after trim | Q | Centre gain | sigma of fc at code 13 | Samples met |
+|---|---|---|---|---|---|---|---|
+| schematic | ss_cold | 27 to 29 | -0.46% to +0.43% | 1.949 to 2.083 | -0.27 to +0.08 dB | 0.56% | 10 of 10 |
+| schematic | ff_hot | 0 to 2 | -0.82% to +0.75% | 1.969 to 2.082 | -0.18 to +0.15 dB | 0.79% | 10 of 10 |
+| drawn | ss_cold | 27 to 30 | -0.36% to +0.44% | 1.926 to 2.003 | -0.41 to +0.14 dB | 0.75% | 10 of 10 |
+| drawn | ff_hot | 1 to 2 | -0.87% to +0.81% | 1.942 to 2.018 | -0.28 to +0.27 dB | 1.06% | 10 of 10 |
 `make corner-mismatch` and `make corner-mismatch-drawn` ran the trim bench on ten mismatch samples
 at ss_cold and at ff_hot on commit 0feca2b, with the schematic and with the drawn core
 (doc/corner_mismatch.md). All 40 samples trim within 1% with Q and the centre gain in their limits
