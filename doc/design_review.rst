@@ -141,7 +141,7 @@ the test or run that covers it.
      - tsc_dac has a common-mode branch of 3 units of iref ahead of the trim, which tsc_bias mirrors
        1:2 into the vcm load, so vcm no longer moves with the code (0.925 V to 0.975 V over every
        corner, supply, temperature and code). The same sweep now reads −64.1 dBc at 20 mV and
-       −40.8 dBc at 80 mV.
+       −42.7 dBc at 70 mV, and the input range at −40 dBc is 79 mV.
      - ``make thd-sweep`` (20 to 90 mV at ss_cold and code 31, table in doc/thd_sweep.md); the rows
        ``vcm_window`` and ``vcm_window_high`` (DAC bench over every code at each corner, supply and
        temperature).

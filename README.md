@@ -286,9 +286,10 @@ The trim on mismatch samples at the end corners (`make corner-mismatch` and
 at ss_cold and at ff_hot on commit 0feca2b, with the schematic and with the drawn core
 (doc/corner_mismatch.md). All 40 samples trim within 1% with Q and the centre gain in their limits
 (worst -0.87% at ff_hot with the drawn core). The untrimmed sigma is 0.56% and 0.79% on the
-schematic and 0.75% and 1.06% with the drawn core. `make thd-sweep` (doc/thd_sweep.md, input range
-80 mV peak at -40 dBc at ss_cold and code 31) was run on the schematic with the DAC of 36 units of
-50, before the last change to 34 of 48, and has not been repeated.
+schematic and 0.75% and 1.06% with the drawn core. `make thd-sweep` (doc/thd_sweep.md, commit
+ded132f, schematic) sweeps a tone at 1 kHz from 20 to 90 mV peak at ss_cold and code 31. It reads
+-64.1 dBc at 20 mV, -42.7 dBc at 70 mV and -39.9 dBc at 80 mV, so the input range at -40 dBc is
+79 mV peak at the worst corner and code.
 
 ## Layout of the tree
 
