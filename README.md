@@ -283,11 +283,9 @@ The trim on mismatch samples at the end corners (`make corner-mismatch` and
 | schematic | ff_hot | 0 to 2 | -0.82% to +0.75% | 1.969 to 2.082 | -0.18 to +0.15 dB | 0.79% | 10 of 10 |
 | drawn | ss_cold | 27 to 30 | -0.36% to +0.44% | 1.926 to 2.003 | -0.41 to +0.14 dB | 0.75% | 10 of 10 |
 | drawn | ff_hot | 1 to 2 | -0.87% to +0.81% | 1.942 to 2.018 | -0.28 to +0.27 dB | 1.06% | 10 of 10 |
-`make corner-mismatch` and `make corner-mismatch-drawn` ran the trim bench on ten mismatch samples
-at ss_cold and at ff_hot on commit 0feca2b, with the schematic and with the drawn core
-(doc/corner_mismatch.md). All 40 samples trim within 1% with Q and the centre gain in their limits
-(worst -0.87% at ff_hot with the drawn core). The untrimmed sigma is 0.56% and 0.79% on the
-schematic and 0.75% and 1.06% with the drawn core. `make thd-sweep` (doc/thd_sweep.md, commit
+
+All 40 samples trim within 1% with Q and the centre gain in their limits (worst -0.87% at ff_hot
+with the drawn core). `make thd-sweep` (doc/thd_sweep.md, commit
 ded132f, schematic) sweeps a tone at 1 kHz from 20 to 90 mV peak at ss_cold and code 31. It reads
 -64.1 dBc at 20 mV, -42.7 dBc at 70 mV and -39.9 dBc at 80 mV, so the input range at -40 dBc is
 79 mV peak at the worst corner and code.
