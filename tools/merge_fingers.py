@@ -3,7 +3,7 @@
 
 Writes a netlist for simulation in which every set of MOSFETs with the same model, length and
 nets (drain and source in either order) becomes one device with the summed width, junctions and
-finger count, as the schematic writes it. Dummies, whose drain and source are one net, are
+finger count, as the schematic writes it; each junction is summed on the terminal whose net it is on. Dummies, whose drain and source are one net, are
 dropped with their junctions. Capacitors and every other line are kept as they are.
 """
 
@@ -37,6 +37,11 @@ def merge(lines):
             merged[key] = {"name": name, "drain": drain, "source": source, "nf": 0.0, **{k: 0.0 for k in SUMMED}}
             order.append(key)
         device = merged[key]
+        if (drain, source) != (device["drain"], device["source"]):
+            # A finger that shares its diffusions the other way round has its drain on the merged
+            # device's source: its drain junction belongs to that terminal.
+            values["ad"], values["as"] = values.get("as", 0.0), values.get("ad", 0.0)
+            values["pd"], values["ps"] = values.get("ps", 0.0), values.get("pd", 0.0)
         device["nf"] += values.get("nf", 1.0)
         for quantity in SUMMED:
             device[quantity] += values.get(quantity, 0.0)
