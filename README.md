@@ -44,67 +44,71 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 4c8cebc with an empty HOME (its configuration, benches and
-circuits are those of this commit; later commits change documents only), which ended SIGNOFF OPEN (every failed
-item is on the pending list). Every whole-biquad row runs with tsc_int1 as its drawn layout,
-extracted by signoff (capacitance only) with its parallel fingers merged, and the other blocks as schematic (transistors with
-junction areas and estimated wire loads); signoff labels such rows "on the schematic" because most
-cells are. The charge row compares the extracted tsc_int1 with its schematic. Nothing is from a
-model yet. The corners are tt (27 °C, 1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot
-(ff, 70 °C, 1.98 V, low R and C), with supply and temperature crossings for the drift row and ten
-mismatch samples at tt. The rows after the stretch rows are the project's own.
+made in a clean clone of commit 036db0c with an empty HOME (its configuration, benches and
+circuits are those of this commit; later commits change documents only), which ended SIGNOFF OPEN
+(every failed item is on the pending list). The last column, added here, says which netlist made
+each figure. "extracted tsc_int1" means the whole biquad with tsc_int1 as its drawn layout, extracted
+by signoff (capacitance only) with its parallel fingers merged, and every other block as schematic
+(transistors with junction areas and estimated wire loads); signoff labels such rows "on the
+schematic" because most cells are. The noise bench takes tsc_int1 as its schematic, because it
+groups the noise by schematic instance. Nothing is from a model yet. The corners are tt (27 °C,
+1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with
+supply and temperature crossings for the drift row and ten mismatch samples at tt. The rows after
+the stretch rows are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6007 | % | ff_hot | -0.6007 | -0.1498 | met on the schematic |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.5842 | % | tt sample 4 | -0.5319 | 0.5842 | met on the schematic |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6716 | % | ss_cold temp=70 vdd=1.62 | -1.6716 | 1.1837 | met on the schematic |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9927 |  | ss_cold | 1.9927 | 1.9999 | met on the schematic |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.181 | dB | ss_cold | -0.181 | -0.0722 | met on the schematic |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3304 | dB | tt sample 5 | -0.3304 | 0.2167 | met on the schematic |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.316 | dB | ff_hot | -62.906 | -58.316 | met on the schematic |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1096 | uA | tt | 6.1096 | 6.1096 | met on the schematic |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.65423 | % | ff_hot | -0.65423 | -0.34358 | met on the schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.571 | dB | tt | 17.571 | 17.571 | met on the schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.682 | dB | ss_cold | 13.682 | 17.571 | met on the schematic |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic |
-| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured |
-| Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 |  |  |  |  |  | not measured |
-| Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 |  |  |  |  |  | not measured |
-| Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured |
-| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.079 | % | ff_hot | -15.367 | 20.079 | missed on the schematic (stretch) |
-| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic |
-| imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.079959 | LSB | ss_cold | 0.0008983 | 0.079959 | met on the schematic |
-| Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met |
-| Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099096 | dB | ss_cold | -0.0099096 | -0.0039736 | met on the schematic |
-| rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.5083 | % | ff_hot | 2.5083 | 30.68 | met on the schematic |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.6075 | % | ss_cold | 2.6075 | 46.482 | met on the schematic |
-| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic |
-| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic |
-| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6012 | % | ff_hot | -0.6012 | -0.1496 | met on the schematic | extracted tsc_int1 |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.5844 | % | tt sample 4 | -0.5318 | 0.5844 | met on the schematic | extracted tsc_int1 |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6716 | % | ss_cold temp=70 vdd=1.62 | -1.6716 | 1.1813 | met on the schematic | extracted tsc_int1 |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9927 |  | ss_cold | 1.9927 | 1.9999 | met on the schematic | extracted tsc_int1 |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1811 | dB | ss_cold | -0.1811 | -0.0721 | met on the schematic | extracted tsc_int1 |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3307 | dB | tt sample 5 | -0.3307 | 0.2167 | met on the schematic | extracted tsc_int1 |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.311 | dB | ff_hot | -62.906 | -58.311 | met on the schematic | extracted tsc_int1 |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1096 | uA | tt | 6.1096 | 6.1096 | met on the schematic | extracted tsc_int1 |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.64808 | % | ff_hot | -0.64808 | -0.34374 | met on the schematic | extracted tsc_int1 against its schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.572 | dB | tt | 17.572 | 17.572 | met on the schematic | extracted tsc_int1 |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.682 | dB | ss_cold | 13.682 | 17.572 | met on the schematic | extracted tsc_int1 |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic | extracted tsc_int1 |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured | model (not built) |
+| Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 |  |  |  |  |  | not measured | model (not built) |
+| Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 |  |  |  |  |  | not measured | logic (not built) |
+| Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 |  |  |  |  |  | not measured | layout of the logic (not built) |
+| Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured | layout of the logic (not built) |
+| Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured | layout of the logic (not built) |
+| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) | schematic, every block |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.079 | % | ff_hot | -15.367 | 20.079 | missed on the schematic (stretch) | extracted tsc_int1 |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.079959 | LSB | ss_cold | 0.0008983 | 0.079959 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met | schematic (switches) |
+| Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met | schematic (switches) |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099044 | dB | ss_cold | -0.0099044 | -0.0039921 | met on the schematic | schematic (tsc_sh) |
+| rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met | synthesized record, no circuit |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.5084 | % | ff_hot | 2.5084 | 30.681 | met on the schematic | extracted tsc_int1 |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.6078 | % | ss_cold | 2.6078 | 46.483 | met on the schematic | extracted tsc_int1 |
+| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic | schematic (tsc_sum) |
 
 ![Trimmed response at the three corners](doc/response.png)
 
 The plot is generated by tools/plot_response.py (`make plot`) from the held step records that the
 trim bench left at each corner in the earlier clean-clone CI run of commit e79efb0 (extracted
-tsc_int1, fingers merged), whose trim bench, circuits and layout are those of the run above and
-which found the same codes and figures. It shows the
+tsc_int1, fingers merged). That run had the same trim bench, circuits and layout as the run above,
+found the same codes, and read fc, Q and the centre gain after trim within 0.001% and 0.001 dB of
+the figures above (its merged netlist still put the junctions of 3 reversed fingers on the wrong
+terminal). It shows the
 H(z) fitted after trim against the reference.
 
-In the same run trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc
+In the run of commit 036db0c trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc
 at code 0 2.51% under 1 kHz at ff_hot and fc at code 31 2.61% over it at ss_cold, against at least
 2.2%, twice the 1.06% sigma of the untrimmed centre that ten samples at ff_hot showed with the drawn
 core (doc/corner_mismatch.md). The model and logic rows wait
 for the real-number model and the phase generator. The untrimmed spread, a stretch row, is missed
 at both end corners (doc/notes/untrimmed-spread.md).
 
-`signoff run signoff/tsc_int1.toml` in the same CI run ended SIGNOFF PASS: no DRC error in the
+`signoff run signoff/tsc_int1.toml` in the CI run of commit 036db0c ended SIGNOFF PASS: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports), charge_drawn
 from -1.41% (ss_cold) to +0.22% (ff_hot), and its layout fault caught by LVS. The core is
 40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
@@ -252,8 +256,8 @@ finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
 packages, builds and extracts the layout, runs pytest, both signoff configurations and their five
-faults) took 31.1 minutes of wall time and 124 minutes of processor time on 8 cores. signoff's spec
-rows of godtsc took 1,180 s and its faults 587 s, most of it the k21 fault's rerun of the function
+faults) took 28.8 minutes of wall time and 128 minutes of processor time on 8 cores. signoff's spec
+rows of godtsc took 1,038 s and its faults 598 s, most of it the k21 fault's rerun of the function
 bench at tt. That keeps a 2-core machine within CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
