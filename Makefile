@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep clean
+.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
 
 all: typical
 
@@ -54,6 +54,34 @@ corner-mismatch-drawn: venv extracted
 # THD from 20 to 90 mV peak at ss_cold and code 31, outside CI (doc/thd_sweep.md)
 thd-sweep: venv
 	$(PYTHON) tools/thd_sweep.py --jobs 4
+
+# model records outside CI, from the model bench's parameter files (the last signoff run by default)
+MODEL_RUNS ?= build/signoff/godtsc/spec/model
+MODEL_PARAMETERS = $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot
+
+model-parameters: venv extracted
+	signoff sim -j 2 signoff/godtsc.toml model --out build/model_runs
+
+model-mismatch: venv
+	signoff sim -j 2 signoff/godtsc.toml model_mismatch --corner tt --samples 30 --out build/model_mismatch
+
+model-thd: venv
+	$(PYTHON) tools/model_thd.py $(MODEL_PARAMETERS)
+
+model-spectrum: venv
+	$(PYTHON) tools/model_spectrum.py $(MODEL_RUNS)/tt
+
+model-trim: venv model-mismatch
+	$(PYTHON) tools/model_trim.py $(MODEL_PARAMETERS)
+
+model-records: model-thd model-spectrum model-trim
+
+# phase generator: self-checking bench and reset test, then the stock OpenROAD flow
+logic: venv
+	signoff sim signoff/godtsc.toml logic --corner tt
+
+flow: venv
+	signoff sim signoff/godtsc.toml flow --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
