@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
+.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
 
 all: typical
 
@@ -55,6 +55,15 @@ corner-mismatch-drawn: venv extracted
 thd-sweep: venv
 	$(PYTHON) tools/thd_sweep.py --jobs 4
 
+# datasheet tables and curves from a whole signoff run of godtsc (SPEC: its spec folder, RUN: its name)
+SPEC ?= build/signoff/godtsc/spec
+RUN ?= last signoff run
+datasheet: venv
+	$(PYTHON) tools/datasheet.py --spec $(SPEC) --run "$(RUN)"
+	$(PYTHON) tools/plot_response.py $(SPEC)/trim
+	$(PYTHON) tools/plot_code.py $(SPEC) "$(RUN)"
+	$(PYTHON) tools/plot_ladder.py $(SPEC)/ladder_cosim/tt
+
 # model records outside CI, from the model bench's parameter files (the last signoff run by default)
 MODEL_RUNS ?= build/signoff/godtsc/spec/model
 MODEL_PARAMETERS = $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot
@@ -75,6 +84,11 @@ model-trim: venv model-mismatch
 	$(PYTHON) tools/model_trim.py $(MODEL_PARAMETERS)
 
 model-records: model-thd model-spectrum model-trim
+
+# fourth-order ladder at tt with tsc_phase_gen in d_cosim, then doc/ladder_response.png from its fits
+ladder: venv extracted
+	signoff sim signoff/godtsc.toml ladder_cosim --corner tt
+	$(PYTHON) tools/plot_ladder.py build/signoff/godtsc.sim.ladder_cosim/spec/ladder_cosim/tt
 
 # phase generator: self-checking bench and reset test, then the stock OpenROAD flow
 logic: venv

@@ -169,3 +169,64 @@ the test or run that covers it.
 The plan's H(z) derivation for the stated switch phases, the chosen finger counts (992 Hz, Q 1.99,
 −0.04 dB), power-up, offsets, the DAC's MSB step, junction leakage at 70 °C and the MIM area were
 checked in the same reading and found sound.
+
+Review of the fourth-order ladder
+---------------------------------
+
+The ladder is a second filter on the same cells, so it was reviewed in the same way once it ran on
+transistors. A reader outside its design went through the specification, the plan, tsc_ladder4, its
+notes, its per-period model and its bench, by reading, arithmetic on the ideal per-period model and
+the stored transistor records, with no new circuit simulation. The figures below are from that model
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The pole polynomial is matched at one scale of k only. The termination damping grows as k
+       and each loop's extra damping as k², so the shape follows τ and the untrimmed gm. At
+       s = 1.52 (ff_hot, 2.5 µs) the Butterworth pair has merged into one peak of +8.6 dB, and the
+       ladder oscillates from s = 1.90, that is from a phase 1 of 12.5 master cycles at ff_hot, 14.9
+       at tt and 17.8 at ss_cold, while tsc_phase_gen accepts up to 31. Gain and selectivity were
+       judged at 2 µs only.
+     - serious
+     - Not fixed in the circuit. The cure is to let U2 and U4 integrate the freshly held V1 and V3
+       (an LDI loop), which changes the integrators' timing. The usable phase-1 width at code 13 is
+       stated as 6 to 10 master cycles in the datasheet and the README, and the shape of the
+       response is now judged at 6, 8 and 10 cycles at every corner.
+     - the row ``ladder_shape``; the datasheet's ladder section.
+   * - L2
+     - The ladder rows pass a one-finger slip. With the shunt tank's feedback at 6 fingers (loop
+       product 36 for 30) the centre moves +5.6%, the gain +0.95 dB and the selectivity stays at
+       37.6 dB, all inside the rows, and the tuning row is blind to finger counts. No fault
+       exercised the ladder.
+     - serious
+     - The bench compares each fitted response with the ideal ladder centred on the same
+       frequency, from half to twice the centre, and a row holds the largest deviation within
+       ±0.75 dB (a leak of 0.002 a period with a buffer gain of 0.995 gives −0.6 dB). The slip is
+       planted as a fault.
+     - the row ``ladder_shape``; the fault ``ladder_shunt_fingers``.
+   * - L3
+     - The largest state gain grows with the scale of k: 1.72 at s = 1, 2.27 at ff_hot and 2 µs,
+       4.19 at ff_hot and 2.5 µs. The input that keeps the states within ±150 mV is 87, 66 and 36 mV.
+     - minor
+     - The datasheet gives the ladder's input range with the width and corner it holds at.
+     - the datasheet's ladder section (from the per-period model, not a transistor run).
+   * - L4
+     - The d_cosim tuning row compares against the ideal ladder at the measured τ, so a phase
+       generator that made 1.75 and 2.75 µs would still pass.
+     - minor
+     - A row holds the phase 1 that tsc_phase_gen gives the ladder within 1 ns of the width in
+       master cycles times 250 ns.
+     - the row ``ladder_cosim_width``.
+
+The ideal H(z) of the rounded finger counts, the ladder's sensitivity to mismatch (centre sigma
+0.6%, gain sigma 0.1 dB at s = 1 over 2000 draws), its sensitivity to leak and buffer gain, its
+stability at 1.5 and 2.5 µs at every corner (pole radius at most 0.976), the fourth-order fit on 80
+samples, and the centre and selectivity measures were checked in the same reading and found sound.

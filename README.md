@@ -294,13 +294,136 @@ ded132f, schematic) sweeps a tone at 1 kHz from 20 to 90 mV peak at ss_cold and 
 -64.1 dBc at 20 mV, -42.7 dBc at 70 mV and -39.9 dBc at 80 mV, so the input range at -40 dBc is
 79 mV peak at the worst corner and code.
 
+## Real-number model
+
+model/tsc_biquad.sv steps the per-period equations once a clock period. At the falling edge of
+phase 1 it adds k11·(x − V1) − k12·V2 to U1 and k21·V1 to U2, each with the third-order term of
+the pairs and its integrator's leak, and takes the held output c·(U1 + V1) less its lag. At the
+end of phase 2 the hold buffers copy U onto V with their gain and offset. Each coefficient is
+gm·τ/Cint, where τ is the measured phase-1 width and gm follows the DAC's imaster at the code
+through the finger's gm against imaster. Verilator runs it with a small SystemVerilog top
+(model/tb_step.sv) that reads one input a period and writes one held output a period.
+
+The model bench (benches/model.py) takes its parameters from block benches at the run's corner,
+through the run's own header and netlist, so the drawn tsc_int1 enters with its extraction. It
+measures imaster and one finger's gm and third-order term at every code, each integrator's step
+per phase 1 and leak with its own clock buffer, Cint with the parasitics on U, the hold buffers'
+gain and offset, and the summing stage's gains and lag (godtsc/model.py). It then runs the model
+and the transistor biquad on the same 10 mV step at code 13, fits both as the trim does, and
+prints the model's fc, Q and centre gain against the transistors'. It also prints k21/k11 from
+the block benches, which the row model_k21_ratio holds at 6/4 within 3%.
+
+Records too long for CI run on the model, from the parameter files that the model bench wrote
+(`make model-records`): THD against amplitude from 5 to 90 mV peak, a spectrum of 2^14 periods,
+and the trim search over 300 seeded mismatch draws of the block parameters at each corner, whose
+sigmas come from 30 mismatch samples of the model_mismatch deck. The model's only nonlinearity is
+the third-order term of the pairs, so it reads less distortion than the transistors do and its THD
+record is no stand-in for the transistor THD sweep.
+
+## Phase generator
+
+rtl/tsc_phase_gen.sv makes phi1 and phi2 from a 4 MHz master clock. A counter divides by 160 into
+the 25 kHz period. Phase 1 is high for the first `width` cycles (0 selects the default of 8, 2 µs),
+and phase 2 opens 4 cycles after phase 1 closes and closes 4 cycles before the next period. Both
+phases come straight from flops. A new width is taken at the period boundary only, so a change
+never makes a runt. Reset is asynchronous and holds both phases low, and the counter starts two
+edges after its release, parked so that the first period opens with phase 1.
+
+The logic bench (benches/logic.py) runs two testbenches. The self-checking one, in Verilator, runs
+the generator through about 300 periods with width changes written at eight points of a period and
+a reset in the middle, and checks every period's width, both non-overlaps, the phase-2 length and the
+period. It drives the real-number model with the generated phases and checks that the model's
+centre at 6, 10 and 12 cycles follows the 8-cycle fit scaled by τ within 0.5%, and that the default
+lands within 10% of 1 kHz. It prints the count of failed checks. The reset test, in Icarus, starts
+with every flop unknown, checks that the outputs are unknown, applies reset and counts unknown
+outputs over 970 samples.
+
+The flow bench (benches/flow.py) takes the generator through the kit's stock OpenROAD flow for
+sky130hd (flow/config.mk) with the slow and fast Liberty corners, a 5% derate in the SDC and the
+timing repair after the clock tree that `signoff help closing` describes. It then times the routed
+block with its extracted parasitics at the ss and ff libraries at −40 °C and 100 °C (the kit's
+libraries that bound 0 to 70 °C) and reports the worst setup or hold slack of each side. No library
+of the kit reaches 1.98 V, so the fast side rests on ff at 1.95 V. The flow's own `make lvs` fails
+as installed and is not run.
+
+## Fourth-order ladder
+
+cells/tsc_ladder4.spice is a fourth-order TSC bandpass built from the project's cells: tsc_gm
+fingers, tsc_dump loads, the steering and hold switches, MIM capacitors, tsc_buf, tsc_sum and
+tsc_sh, with the macro's own DAC, bias and clock buffers. It is a leapfrog of a doubly terminated
+LC ladder (M. A. Tan and R. Schaumann, "A Reduction in the Number of Active Components used in
+Transconductance Grounded Capacitor Filters", section 2), built from the integrators and synthesis
+of M. A. Tan, "Biquadratic Transconductance Switched-Capacitor Filters" (sections II and III).
+
+The prototype is a second-order Butterworth lowpass with equal terminations (Rs = RL = 1,
+C1 = L2 = √2), transformed to a bandpass 400 Hz wide about 1 kHz. This gives a shunt tank at the
+source and a series tank at the load, and the four states are the shunt node, the shunt inductor
+current, the series branch current and the series capacitor voltage. Per period, with k = 0.044055
+a finger at τ = 2 µs:
+
+    U1 += k·[3 (x − V1) − 5 V2 − 1 V3]     tsc_ladder_int1
+    U2 += k·6 V1                           tsc_int2
+    U3 += k·[3 (V1 − V3) − 5 V4]           tsc_ladder_int3
+    U4 += k·6 V3                           tsc_int2
+    out = (U3 + V3)/3                      tsc_sum, tsc_sh
+
+Every TSC integrator is 1/(z − 1), so each resonator loop carries a full period more delay than
+an LDI loop, and mapping the elements one by one put the peak at 1190 Hz. The pole polynomial was
+therefore matched to the bilinear transform of the Butterworth bandpass, with equal damping at both
+ends, and rounded to whole fingers:
+
+| Coefficient | From the prototype | Matched, in fingers | Used |
+|---|---|---|---|
+| k11 = k33 and the input | terminations | 2.988 | 3 (+0.4%) |
+| k12·k21 | shunt tank | 30.78 | 5 × 6 = 30 (−2.5%) |
+| k34·k43 | series tank | 30.76 | 5 × 6 = 30 (−2.5%) |
+| k13·k31 | coupling | 3.122 | 1 × 3 = 3 (−3.9%) |
+| c | output | | 1/3 |
+
+The target is the ideal H(z) of the rounded counts,
+
+    H(z) = 0.0058225 (z − 1)² (z + 1) / (z⁴ − 3.73567 z³ + 5.346751 z² − 3.471101 z + 0.86341)
+
+Its centre (the geometric mean of the −3 dB edges) is 1004.2 Hz, its band runs from 814.6 to
+1238.0 Hz, and it has a 0.53 dB dip at the centre between two peaks of +1.04 dB. The centre gain
+is +0.51 dB and the selectivity (the centre gain over the larger of the gains at a quarter and at
+four times the centre) is 36.6 dB. The largest state swing is 1.72 times the input. The ladder
+holds 29 transconductor fingers and 29 dump fingers, and it drew 8.35 µA at tt in a run of six
+periods.
+
+The matched pole polynomial holds at one scale of k only. The terminations damp in proportion to
+k and each loop's extra delay in proportion to k², so the shape follows τ and the untrimmed gm. At
+1.5 times the design's k (ff_hot with a 2.5 µs phase 1) the two peaks have merged into one of
+about +8.5 dB, and at 1.9 times the loops oscillate, which is a phase 1 of 12.5 master cycles at
+ff_hot (per-period model). The ladder is therefore specified for phase-1 widths of 6 to 10 master
+cycles at code 13. Letting the second and fourth integrators take the freshly held V1 and V3 (an
+LDI loop) would remove the k² term, and it is not done.
+
+The phase-1 width is the ladder's tuning. The ladder bench (benches/ladder.py) drives it with a
+seeded random sequence of ±20 mV, one level a period, reads the held output once a period and
+fits a fourth-order difference equation whose numerator keeps the double zero at DC
+(godtsc/ladder.py). It does this at phase-1 widths of 6, 8 and 10 master cycles (1.5, 2 and 2.5 µs)
+and prints the centre, the centre gain and the selectivity at the default width, the centre at
+the widest over the narrowest width against the ideal ladder at the same scale of k, and the
+largest deviation of each fitted response from the ideal ladder centred on the same frequency,
+from half to twice the centre, which a one-finger slip in a tank moves by about 1 dB. Since each
+loop carries its extra delay, the centre does not follow τ exactly (the ideal ratio is 1.73 at tt
+for a τ ratio of 1.67). The rows at every corner take the phases from pulse sources with 20 ns
+edges. The ladder_cosim bench runs the same measurement at tt with the phases made by
+tsc_phase_gen in ngspice's d_cosim with Icarus, from a 4 MHz master clock with 10 ns edges, through
+bridges with 2 ns edges and 1 kΩ into the macro's clock buffers. It costs about 7 s of processor
+time a period, so it runs at tt only.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a cell |
+| cells/ | one hand-written SPICE subcircuit a cell, and the fourth-order ladder |
 | benches/ | ngspice decks and command benches |
-| godtsc/ | trim search, fit and spectrum |
+| godtsc/ | trim search, fit, spectrum and the model's block benches |
+| rtl/ | the phase generator |
+| model/ | the real-number model and its step testbench |
+| flow/ | the phase generator's configuration of the stock OpenROAD flow |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for the planted faults |
 | tools/ | the gm/ID sweep (`make gmid`) and the response plot (`make plot`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,213 @@
+# godtsc datasheet
+
+godtsc is a second-order bandpass filter for the carrier channel of an AC-excited bridge sensor, a
+transconductor switched-capacitor (TSC) hard macro on sky130A. It is centred at 1 kHz with a Q of 2
+and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and draws about 6 µA.
+A 5-bit trim word, found once in production at 27 °C and 1.8 V, holds the centre within 1% over
+process, and the bias follows a PTAT reference so the centre then stays within 2% over supply and
+temperature. The filter realizes
+
+    H(z) = 0.05853 (z² − 1) / (z² − 1.82378 z + 0.88293)
+
+at the 25 kHz clock. Every coefficient is a ratio of transconductor fingers times τ/C, where τ is the
+phase-1 width and C the 10 pF integrating capacitor, so the centre scales with τ and with the trim
+current and the shape stays put.
+
+## Block diagram
+
+```
+            iref   trim[4:0]
+              |        |
+          +---v--------v---+  imaster  +----------+  vbn (every tail)
+          |    tsc_dac     |---------->| tsc_bias |-------------------------+
+          +----------------+           +----------+--> vcm                 |
+                                                                           |
+ phi1,phi2 --> tsc_clk --> p1 p1b p2 p2b (every switch)                    |
+                                                                           |
+        +----------------------------+        +-------------------------+  |
+ in --->| tsc_int1                   |  v1    | tsc_int2                |  |
+        | gm_a (4): in - v1          |------->| gm_c (6): v1 - vcm      |  |
+        | gm_b (5): vcm - v2         |<-------|  -> u2, hold -> v2      |  |
+        |  -> u1 (10 pF), hold -> v1 |  v2    +-------------------------+  |
+        +----------------------------+                                     |
+              | u1, v1                                                     |
+        +-----v-------------+  sum   +--------------------------------+    |
+        | tsc_sum           |------->| tsc_sh                         |--> out
+        | (u1 + v1)/3       |        | track buffer, p1 switch, 1 pF, |
+        +-------------------+        | output buffer                  |
+                                     +--------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| in | input | signal, referred to vcm, from a source of up to 10 kΩ |
+| out | output | held sample, valid from the end of phase 1 to the next phase 1, for a next stage of up to 2 pF |
+| vcm | output | common-mode level for the signal source, 0.93 to 0.98 V |
+| iref | input | 1 µA PTAT reference current, sunk by the macro |
+| phi1, phi2 | input | non-overlapping clock, 25 kHz, phase 1 high for 2 µs, phase 2 from 3 to 39 µs |
+| trim4 .. trim0 | input | static trim code, default 13 (01101) |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | °C |
+| iref (PTAT, at 27 °C) | | 1.0 | | µA |
+| Clock | | 25 | | kHz |
+| Phase-1 width | | 2.0 | | µs |
+| Clock edges (rise and fall) | | 20 | | ns |
+| Signal source resistance | | 10 | | kΩ |
+| Load on out | | 2 | | pF |
+| Input amplitude at 1 kHz for THD under -40 dBc (ss_cold, code 31) | | | 79 | mV peak |
+
+The centre frequency is proportional to the phase-1 width. A clock with a different phase 1 moves
+the centre by the same ratio, and tsc_phase_gen below makes the clock with a programmable width.
+
+## Electrical characteristics
+
+Figures come from `signoff run signoff/godtsc.toml` at the tt (27 °C, 1.8 V), ss_cold (ss, 0 °C,
+1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C) corners, with supply and
+temperature crossings for the drift row and ten mismatch samples at tt. "Extracted tsc_int1" means
+the whole biquad on transistors with the drawn first integrator as its capacitance extraction and
+every other block as schematic. Min and max are taken over every corner and sample of the row, and
+typ is the tt figure.
+
+<!-- electrical table: typed out by tools/datasheet.py -->
+<!-- end of electrical table -->
+
+## Trim
+
+The centre frequency before trim spreads from about -15% to +20% over the process corners, mostly
+from the MIM capacitance (±11.5%) and the pair's gm. Trim is taken once at 27 °C and 1.8 V:
+
+1. Apply the default code 13 and a 10 mV step at the input in phase 2.
+2. Sample `out` once a period in phase 2, 8 samples before the step and 64 after it. Averaging 16
+   repeated steps is advised on silicon, where noise would otherwise bias the reading.
+3. Fit y[n] + a1·y[n−1] + a0·y[n−2] = b2·x[n] + b1·x[n−1] + b0·x[n−2] by least squares and read fc
+   from the poles.
+4. Move the code by a secant on ln fc against ln(34 + code), clamped to 0 to 31, and stop once two
+   adjacent codes bracket 1 kHz. Keep the nearer one.
+
+The search is godtsc/trim.py, and it needs two to four steps. The DAC sets imaster = (34 + code)/48 ·
+iref, so one code moves fc by about 1.3% near code 0 and 0.9% near code 31.
+
+The trim bench runs this search at every corner and mismatch sample of the sign-off run. The first
+two figures are at 27 °C and 1.8 V, and the last is at the corner's own supply and temperature
+(0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
+
+<!-- trim table: typed out by tools/datasheet.py -->
+<!-- end of trim table -->
+
+## Input range, offsets and noise
+
+At ss_cold and code 31, where the input pairs have the least headroom, THD at 1 kHz reaches
+-40 dBc at 79 mV peak on the transistors (the THD sweep record, `make thd-sweep`). At the other corners
+the range is wider.
+
+The output offset is not trimmed. It is the mean of the held output, less vcm, over the 8 periods
+before the trim step at code 13, 27 °C and 1.8 V.
+
+<!-- offset table: typed out by tools/datasheet.py -->
+<!-- end of offset table -->
+
+The in-band output noise from 500 Hz to 2 kHz is an estimate from .noise of the blocks, folded as
+sampled data by the sampling of each transconductor over τ and of the summing stage by the output
+hold, since ngspice has no periodic noise analysis.
+
+## Curves
+
+Every curve is drawn by a committed script (`make datasheet` and `make model-records`) from the
+sign-off run named in the tables above, and each says whether it comes from the transistors or the
+model.
+
+![Trimmed response at the three corners](response.png)
+
+The trimmed response at tt, ss_cold and ff_hot, from the H(z) fitted to the trim bench's held
+step record at the code found (transistors, extracted tsc_int1), against the reference H(z).
+
+![fc against code](fc_code.png)
+
+fc against the trim code. The points are the step fits that the trim and range benches made on the
+transistors at 27 °C and 1.8 V, and the lines are the real-number model with the block parameters
+that the model bench measured at the corner's own supply and temperature, stepped through every
+code.
+
+![THD against amplitude, model](thd_model.png)
+
+THD of a 1 kHz tone against its amplitude from 5 to 90 mV peak, from the model after a trim on the
+model at each corner. The model's only nonlinearity is the third-order term of the input pairs, so
+it reads less distortion than the transistors. On the transistors the THD sweep at ss_cold and
+code 31 reads -64.1 dBc at 20 mV and reaches -40 dBc at 79 mV peak.
+
+![Ladder response at three widths](ladder_response.png)
+
+The fourth-order ladder at tt with its phases from tsc_phase_gen, at phase-1 widths of 6, 8 and 10
+master cycles, from the H(z) fitted to each held record (transistors, schematic), against the
+ideal ladder.
+
+![tsc_int1 as drawn](tsc_int1_layout.png)
+
+The drawn first integrator, 40,194 µm².
+
+## Phase generator
+
+tsc_phase_gen is a small synthesized block that makes phi1 and phi2 from a 4 MHz master clock. A
+period is 160 master cycles (25 kHz). Phase 1 opens at the start of each period and stays high for
+`width` cycles, phase 2 opens 4 cycles after phase 1 closes and closes 4 cycles before the next
+period, so the two phases never overlap by less than 1 µs. A width of 0 selects the default of 8
+cycles (2 µs). A new width is taken only at a period boundary, so a change never makes a short
+phase, and the filter's centre follows τ from the next period on.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | master clock, 4 MHz |
+| rst_n | input | active-low reset, holds phi1 and phi2 low; the first period after release opens with phase 1 |
+| width[4:0] | input | phase-1 width in master cycles, 1 to 31, 0 for the default 8; from the clk domain |
+| phi1, phi2 | output | two-phase clock for the macro's phi1 and phi2 pins |
+
+Since the centre is proportional to τ, the width gives a coarse tuning of 12.5% a cycle around the
+default, on top of the 5-bit trim.
+
+<!-- logic table: typed out by tools/datasheet.py -->
+<!-- end of logic table -->
+
+## Fourth-order ladder
+
+tsc_ladder4 is a fourth-order bandpass built from the same cells, a leapfrog of a doubly
+terminated second-order Butterworth LC ladder transformed to a 400 Hz band about 1 kHz. Its target
+H(z) has its centre at 1004 Hz, a band from 815 to 1238 Hz, a 0.53 dB dip at the centre between
+two peaks of +1.04 dB, and a selectivity of 36.6 dB. It has the same pins as godtsc and drew
+8.35 µA at tt. Its phase-1 width tunes it, and its centre moves slightly faster than τ because
+each resonator loop carries a full period of delay (1.73 times the centre for 1.67 times τ at tt).
+
+The ladder is specified for phase-1 widths of 6 to 10 master cycles (1.5 to 2.5 µs) at code 13.
+Its shape follows the product of τ and gm, so at the fast corner with 10 cycles the two peaks merge
+into one of about +8 dB, and from about 12.5 cycles at the fast corner its loops oscillate. The
+input that keeps every state within ±150 mV of vcm is about 87 mV peak at the design's k, 66 mV at
+ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
+
+<!-- ladder table: typed out by tools/datasheet.py -->
+<!-- end of ladder table -->
+
+## Not verified
+
+- Noise is an estimate from .noise of the blocks, folded as sampled data, since ngspice has no
+  periodic noise analysis and its devices are silent in transient. No transient noise run was made.
+- Only tsc_int1 is drawn. Every other block, and the ladder, is simulated as schematic with
+  estimated wire loads, and no layout of the whole macro exists.
+- Mismatch was run on ten samples at tt in the sign-off run and on ten samples at each end corner
+  outside it. The model's trim over 300 draws uses sigmas measured at tt, which are smaller at the
+  end corners than the transistor samples showed.
+- The THD of the model reads less distortion than the transistors, so the input range rests on the
+  transistor THD sweep at ss_cold and code 31, not on the model.
+- The untrimmed centre spreads up to +20% at ff_hot, against the 15% of the stretch target.
+- The phase generator's timing rests on the kit's ff library at 1.95 V, since no library of the kit
+  reaches 1.98 V, and its slack uses one nominal extraction at every corner.
+- The ladder runs at code 13 without a trim of its own, and its rows at the end corners come from
+  pulse-source phases. Its run with tsc_phase_gen in the loop is at tt only.
+- Power-supply rejection, clock feedthrough into the held output, and start-up from a slow supply
+  ramp were not simulated.
