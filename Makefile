@@ -62,7 +62,7 @@ datasheet: venv
 	$(PYTHON) tools/datasheet.py --spec $(SPEC) --run "$(RUN)"
 	$(PYTHON) tools/plot_response.py $(SPEC)/trim
 	$(PYTHON) tools/plot_code.py $(SPEC) "$(RUN)"
-	$(PYTHON) tools/plot_ladder.py $(SPEC)/ladder_cosim/tt
+	$(PYTHON) tools/plot_ladder.py $(SPEC)
 
 # model records outside CI, from the model bench's parameter files (the last signoff run by default)
 MODEL_RUNS ?= build/signoff/godtsc/spec/model
@@ -87,8 +87,8 @@ model-records: model-thd model-spectrum model-trim
 
 # fourth-order ladder at tt with tsc_phase_gen in d_cosim, then doc/ladder_response.png from its fits
 ladder: venv extracted
-	signoff sim signoff/godtsc.toml ladder_cosim --corner tt
-	$(PYTHON) tools/plot_ladder.py build/signoff/godtsc.sim.ladder_cosim/spec/ladder_cosim/tt
+	signoff sim -j 2 signoff/godtsc.toml ladder_cosim ladder_cosim_default --corner tt --out build/ladder_cosim
+	$(PYTHON) tools/plot_ladder.py build/ladder_cosim/spec
 
 # phase generator: self-checking bench and reset test, then the stock OpenROAD flow
 logic: venv

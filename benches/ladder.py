@@ -1,6 +1,7 @@
 """Ladder bench: held responses of tsc_ladder4 to a seeded random drive at three phase-1 widths.
 
-With "cosim" the phases come from tsc_phase_gen in d_cosim, otherwise from pulse sources.
+With "cosim" the phases come from tsc_phase_gen in d_cosim, otherwise from pulse sources. Further
+arguments choose the widths in master cycles (6, 8 and 10 by default).
 """
 
 import os
@@ -167,15 +168,17 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    if sys.argv[1:] not in ([], ["cosim"]):
-        raise ValueError(f"unknown arguments {sys.argv[1:]}")
-    clock = CLOCKS[sys.argv[1] if sys.argv[1:] else "pulse"]
+    arguments = sys.argv[1:]
+    clock = CLOCKS["cosim" if arguments[:1] == ["cosim"] else "pulse"]
+    widths = tuple(sorted(int(word) for word in arguments[1 if arguments[:1] == ["cosim"] else 0:])) or WIDTHS
+    if any(width < 1 or width > 31 for width in widths) or len(set(widths)) != len(widths):
+        raise ValueError(f"phase-1 widths must be distinct master-cycle counts from 1 to 31, not {widths}")
     vvp = compile_phase_gen(folder) if clock.fixture == CLOCKS["cosim"].fixture else None
 
     periods = clock.lead_in + BEFORE + clock.after
     drive = ladder.drive(BEFORE, clock.after, AMPLITUDE)
     fits, taus, shapes = {}, {}, {}
-    for width in WIDTHS:
+    for width in widths:
         started = sum(os.times()[2:4])
         run_folder = folder / f"width{width}"
         run_deck(run_folder / "op", deck(header, netlist, clock, vvp, width, temp, vdd, periods, drive), OPERATING_POINT)
@@ -198,29 +201,29 @@ def main():
             stream.write(" ".join([str(width)] + [f"{value:.10g}" for value in fitted.denominator[1:] + fitted.numerator])
                          + "\n")
 
-    # The centre does not follow tau exactly, because each resonator loop carries a full period
-    # of delay, so the widest over the narrowest is judged against the ideal ladder at the same scale.
-    default = fits[DEFAULT_WIDTH].band
-    scale = ladder.scale_for(default.centre)
-    narrow, wide = min(WIDTHS), max(WIDTHS)
-    measured_ratio = fits[wide].band.centre / fits[narrow].band.centre
-    ideal_ratio = (ladder.ideal_band(scale * taus[wide] / taus[DEFAULT_WIDTH]).centre
-                   / ladder.ideal_band(scale * taus[narrow] / taus[DEFAULT_WIDTH]).centre)
-    say(f"common scale of k at the default width {scale:.4f}; ideal centre ratio {ideal_ratio:.4f}, "
-        f"tau ratio {taus[wide] / taus[narrow]:.4f}")
     say(f"processor time {sum(os.times()[:4]):.0f} s")
-
-    print(f"selectivity_db = {default.selectivity_db:.4f}")
-    print(f"passband_gain_db = {default.gain_db:.4f}")
-    print(f"passband_gain_ideal_db = {ladder.ideal_band(scale).gain_db:.4f}")
-    print(f"passband_gain_error_db = {default.gain_db - ladder.ideal_band(scale).gain_db:.4f}")
-    for width in WIDTHS:
+    if DEFAULT_WIDTH in fits:
+        default = fits[DEFAULT_WIDTH].band
+        print(f"selectivity_db = {default.selectivity_db:.4f}")
+        print(f"passband_gain_db = {default.gain_db:.4f}")
+    for width in widths:
         print(f"centre_hz_w{width} = {fits[width].band.centre:.2f}")
         print(f"phase1_us_w{width} = {taus[width] * 1e6:.4f}")
-    print(f"tuning_error_pct = {100.0 * (measured_ratio / ideal_ratio - 1.0):.4f}")
     print(f"shape_error_db = {max(shapes.values(), key=abs):.4f}")
-    print(f"phase1_error_ns = {max(abs(taus[width] - width * MASTER_CYCLE) for width in WIDTHS) * 1e9:.4f}")
-    print(f"centre_ratio = {measured_ratio:.5f}")
+    print(f"phase1_error_ns = {max(abs(taus[width] - width * MASTER_CYCLE) for width in widths) * 1e9:.4f}")
+
+    # The centre does not follow tau exactly, because each resonator loop carries a full period
+    # of delay, so the widest over the narrowest is judged against the ideal ladder scaled by tau
+    # from the scale that centres it on the narrowest.
+    if len(widths) > 1:
+        narrow, wide = widths[0], widths[-1]
+        scale = ladder.scale_for(fits[narrow].band.centre)
+        measured_ratio = fits[wide].band.centre / fits[narrow].band.centre
+        ideal_ratio = ladder.ideal_band(scale * taus[wide] / taus[narrow]).centre / ladder.ideal_band(scale).centre
+        say(f"scale of k at {narrow} cycles {scale:.4f}; ideal centre ratio {ideal_ratio:.4f}, "
+            f"tau ratio {taus[wide] / taus[narrow]:.4f}")
+        print(f"tuning_error_pct = {100.0 * (measured_ratio / ideal_ratio - 1.0):.4f}")
+        print(f"centre_ratio = {measured_ratio:.5f}")
 
 
 if __name__ == "__main__":

@@ -57,7 +57,10 @@ LADDER_ROWS = [
     ("ladder_selectivity", "Selectivity, centre gain over the larger at a quarter and four times the centre", "2 µs phase 1, code 13", LADDER),
     ("ladder_passband_gain", "Gain at the centre", "2 µs phase 1, code 13", LADDER),
     ("ladder_tuning", "Centre at 2.5 µs over 1.5 µs, error against the ideal ladder", "pulse-source phases", LADDER),
+    ("ladder_shape", "Largest deviation from the ideal ladder, half to twice the centre", "1.5, 2 and 2.5 µs phase 1", LADDER),
+    ("ladder_cosim_gain", "Gain at the centre", "phases from tsc_phase_gen in d_cosim, 2 µs, tt", LADDER),
     ("ladder_cosim_tuning", "Centre at 2.5 µs over 1.5 µs, error against the ideal ladder", "phases from tsc_phase_gen in d_cosim, tt", LADDER),
+    ("ladder_cosim_width", "Phase-1 width from tsc_phase_gen, error from the master cycles", "6 and 10 cycles, tt", LADDER),
 ]
 
 

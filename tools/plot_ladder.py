@@ -17,9 +17,11 @@ MASTER_CYCLE_US = 0.25
 
 
 def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/godtsc/spec/ladder_cosim/tt"
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/godtsc/spec"
     target = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "ladder_response.png"
-    fitted = ladder.read_coefficients(folder / "coefficients.txt")
+    fitted = {}
+    for bench in ("ladder_cosim", "ladder_cosim_default"):
+        fitted.update(ladder.read_coefficients(spec / bench / "tt" / "coefficients.txt"))
     frequency = np.logspace(2, np.log10(12e3), 500)
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)

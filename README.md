@@ -44,17 +44,19 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 036db0c with an empty HOME (its configuration, benches and
-circuits are those of this commit; later commits change documents only), which ended SIGNOFF OPEN
-(every failed item is on the pending list). The last column, added here, says which netlist made
-each figure. "extracted tsc_int1" means the whole biquad with tsc_int1 as its drawn layout, extracted
-by signoff (capacitance only) with its parallel fingers merged, and every other block as schematic
-(transistors with junction areas and estimated wire loads); signoff labels such rows "on the
-schematic" because most cells are. The noise bench takes tsc_int1 as its schematic, because it
-groups the noise by schematic instance. Nothing is from a model yet. The corners are tt (27 °C,
-1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with
-supply and temperature crossings for the drift row and ten mismatch samples at tt. The rows after
-the stretch rows are the project's own.
+made in a clean clone of commit c310e90 with an empty HOME (its configuration, benches and
+circuits are those of this commit; later commits change documents only), which ended SIGNOFF PASS.
+The last column, added here, says which netlist made each figure. "extracted tsc_int1" means the
+whole biquad with tsc_int1 as its drawn layout, extracted by signoff (capacitance only) with its
+parallel fingers merged, and every other block as schematic (transistors with junction areas and
+estimated wire loads); signoff labels such rows "on the schematic" because most cells are. The
+noise bench takes tsc_int1 as its schematic, because it groups the noise by schematic instance. The
+model rows compare the real-number model, with block parameters measured at the same corner, against
+the transistor biquad. The ladder is schematic throughout. The corners are tt (27 °C, 1.8 V), ss_cold
+(ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with supply and
+temperature crossings for the drift row and ten mismatch samples at tt. The logic and flow benches
+run once, and signoff lists their figures at tt. The rows after the stretch rows are the project's
+own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -70,12 +72,12 @@ the stretch rows are the project's own.
 | Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.572 | dB | tt | 17.572 | 17.572 | met on the schematic | extracted tsc_int1 |
 | Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.682 | dB | ss_cold | 13.682 | 17.572 | met on the schematic | extracted tsc_int1 |
 | Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic | extracted tsc_int1 |
-| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 |  | % |  |  |  | not measured | model (not built) |
-| Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 |  |  |  |  |  | not measured | model (not built) |
-| Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 |  |  |  |  |  | not measured | logic (not built) |
-| Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 |  |  |  |  |  | not measured | layout of the logic (not built) |
-| Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured | layout of the logic (not built) |
-| Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 |  | ns |  |  |  | not measured | layout of the logic (not built) |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.2567 | % | ff_hot | -1.2567 | -1.0103 | met on the schematic | model against extracted tsc_int1 |
+| Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
+| Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 | 0 |  | tt | 0 | 0 | met | layout of the logic |
+| Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 | 0.3637 | ns | tt | 0.3637 | 0.3637 | met | layout of the logic |
+| Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 | 0.1279 | ns | tt | 0.1279 | 0.1279 | met | layout of the logic |
 | In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) | schematic, every block |
 | Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.079 | % | ff_hot | -15.367 | 20.079 | missed on the schematic (stretch) | extracted tsc_int1 |
 | imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic | schematic (tsc_dac, tsc_bias) |
@@ -90,25 +92,31 @@ the stretch rows are the project's own.
 | Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
 | Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
 | Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic | schematic (tsc_sum) |
+| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.708 | % | ff_hot | -0.708 | -0.2311 | met on the schematic | model against extracted tsc_int1 |
+| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.081 | dB | ff_hot | -0.081 | 0.0091 | met on the schematic | model against extracted tsc_int1 |
+| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (schematic, extracted tsc_int1) | at least 1.455, at most 1.545 | 1.52 |  | ff_hot | 1.517 | 1.52 | met on the schematic | block benches with extracted tsc_int1 |
+| Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.765 | dB | ss_cold | 35.765 | 37.897 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 2.0425 | dB | ff_hot | -0.7105 | 2.0425 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.4776 | % | ff_hot | -0.4776 | 0.065 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.3968 | dB | ss_cold | -0.3968 | -0.2299 | met on the schematic | schematic (tsc_ladder4) |
+| Phase 1 that tsc_phase_gen gives the ladder at 6, 8 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | 0.5166 | % | tt | 0.5166 | 0.5166 | met on the schematic | schematic (tsc_ladder4) and RTL |
 
 ![Trimmed response at the three corners](doc/response.png)
 
-The plot is generated by tools/plot_response.py (`make plot`) from the held step records that the
-trim bench left at each corner in the earlier clean-clone CI run of commit e79efb0 (extracted
-tsc_int1, fingers merged). That run had the same trim bench, circuits and layout as the run above,
-found the same codes, and read fc, Q and the centre gain after trim within 0.001% and 0.001 dB of
-the figures above (its merged netlist still put the junctions of 3 reversed fingers on the wrong
-terminal). It shows the
-H(z) fitted after trim against the reference.
+The plot is drawn by tools/plot_response.py (`make datasheet`) from the held step records that the
+trim bench left at each corner in the same run, and shows the H(z) fitted after trim against the
+reference. The datasheet (doc/datasheet.md) carries the same rows with their conditions, the code
+found at each corner and sample, the output offsets, and the other curves, all from this run.
 
-In the run of commit 036db0c trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc
-at code 0 2.51% under 1 kHz at ff_hot and fc at code 31 2.61% over it at ss_cold, against at least
-2.2%, twice the 1.06% sigma of the untrimmed centre that ten samples at ff_hot showed with the drawn
-core (doc/corner_mismatch.md). The model and logic rows wait
-for the real-number model and the phase generator. The untrimmed spread, a stretch row, is missed
-at both end corners (doc/notes/untrimmed-spread.md).
+In that run trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc at code 0 2.51% under 1 kHz at ff_hot and
+fc at code 31 2.61% over it at ss_cold, against at least 2.2%, twice the 1.06% sigma of the untrimmed
+centre that ten samples at ff_hot showed with the drawn core (doc/corner_mismatch.md). The model
+reads the centre 1.0% to 1.3% under the transistors at every corner, against ±2%
+(doc/notes/model-fc-agreement.md). The untrimmed spread, a stretch row, is missed at both end
+corners (doc/notes/untrimmed-spread.md).
 
-`signoff run signoff/tsc_int1.toml` in the CI run of commit 036db0c ended SIGNOFF PASS: no DRC error in the
+`signoff run signoff/tsc_int1.toml` in the same run ended SIGNOFF PASS: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports), charge_drawn
 from -1.41% (ss_cold) to +0.22% (ff_hot), and its layout fault caught by LVS. The core is
 40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
@@ -121,8 +129,19 @@ from -1.41% (ss_cold) to +0.22% (ff_hot), and its layout fault caught by LVS. Th
 bench prints the tone gains and the selectivity at the default code, and the trim bench prints fc,
 Q and the centre gain after trim.
 
-`make test` runs what CI runs: the pytest cases of the trim code, then `signoff run
-signoff/godtsc.toml` whole, then the list of what is still open (signoff/pending).
+`make test` runs what CI runs: the layout and its extraction, the pytest cases, then `signoff run`
+whole on signoff/tsc_int1.toml and signoff/godtsc.toml, then the list of what is still open
+(signoff/pending).
+
+Other targets run single benches or records outside CI:
+
+| Target | What it does |
+|---|---|
+| `make logic`, `make flow` | the phase generator's testbenches, and its stock OpenROAD flow |
+| `make ladder` | the ladder at tt with tsc_phase_gen in d_cosim, and doc/ladder_response.png |
+| `make model-records` | the model's THD, spectrum and trim records (doc/model_thd.md, doc/model_spectrum.md, doc/model_trim.md) from the last signoff run's parameter files |
+| `make datasheet RUN="..."` | the datasheet's tables and curves from the last whole signoff run |
+| `make corner-mismatch`, `make thd-sweep`, `make crossings` | the transistor sweeps recorded in doc/ |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
 the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages of requirements.txt. signoff
@@ -228,17 +247,39 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
 | fit_noise | command | the trim fit on 200 synthesized step readings, each 16 steps averaged with 150 µV rms of white noise a sample; no circuit, so no corner |
 | sum | deck | summing-stage gains and time constant |
-| gm_dc, bias, sh, int2 | deck | block figures while designing and at the crossings (no row uses them) |
+| model | command | block benches at the run's corner, the real-number model with their parameters, and the transistor biquad on the same step at code 13 |
+| ladder | command | the fourth-order ladder at phase-1 widths of 6, 8 and 10 master cycles from pulse sources, fitted from a seeded random drive |
+| ladder_cosim | command | the same with the phases from tsc_phase_gen in d_cosim (Icarus), at tt |
+| logic | command | the phase generator's self-checking testbench around the model (Verilator) and its reset test (Icarus); no corner |
+| flow | command | the phase generator through the stock OpenROAD flow, timed at the slow and fast libraries; no corner |
+| gm_dc, bias, sh, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
 the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the
 code search on plants on either side of 1 kHz and on one that cannot reach it, the THD reading, and
 the errors raised for a truncated record and for a missing or garbled simulation output. One case
-runs the whole biquad in ngspice for ten periods. signoff then plants four faults in copies of the
-project: three in the trim code (swapped denominator coefficients, a flipped a1, a halved clock),
-which the pytest cases must catch, and the k21 transconductor's inputs swapped in tsc_int2, which
-the function_typical row must catch. signoff/tsc_int1.toml plants a mistyped finger pattern in
-the layout script, which its LVS must catch.
+runs the whole biquad in ngspice for ten periods. Further cases check the model's parameter
+files, the logic and flow reports, and the ladder's fit. signoff then plants seven faults in copies
+of the project, each a slip that a designer could make:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_denominator, flipped_a1, halved_clock | the trim fit's coefficients swapped, a1's sign flipped, the clock halved | the pytest cases |
+| k21_inputs_swapped | the k21 transconductor's inputs swapped in tsc_int2 | the row function_typical |
+| gm_c_five_fingers | gm_c in tsc_int2 drawn with five fingers where six are meant | the row model_k21_ratio |
+| ladder_shunt_fingers | the ladder's shunt-tank feedback drawn with six fingers where five are meant | the row ladder_shape |
+| nonoverlap_short | the phase generator's non-overlap count one cycle short | the row logic_bench |
+
+signoff/tsc_int1.toml plants a mistyped finger pattern in the layout script, which its LVS must
+catch.
+
+The gm_c fault moves the model. In the run named under Results, the model bench of the patched
+copy read k21 at 0.2230 against 0.2676 (−16.7%) at tt, k21/k11 at 1.264 to 1.267 over the three
+corners against 1.517 to 1.520, and the model's fc at code 13 at 911.4 Hz against 996.1 Hz (−8.5%)
+at tt. The transistors moved with it (922.4 Hz against 1008.1 Hz), so the agreement row still holds,
+and the row on k21/k11 catches it. In the same patched runs the transistors' Q at code 13 read
+1.685 at tt, 1.587 at ss_cold and 1.818 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
+slip at two corners as well. The fault run judges only the row that it names.
 
 The whole-biquad benches take tsc_int1 from tools/merge_fingers.py (`make extracted`), which
 merges the parallel fingers of signoff's extraction into one multi-finger device each, as the
@@ -255,10 +296,11 @@ compares the merged netlist with the schematic. signoff/tsc_int1.toml judges cha
 finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
-packages, builds and extracts the layout, runs pytest, both signoff configurations and their five
-faults) took 28.8 minutes of wall time and 128 minutes of processor time on 8 cores. signoff's spec
-rows of godtsc took 1,038 s and its faults 598 s, most of it the k21 fault's rerun of the function
-bench at tt. That keeps a 2-core machine within CI's 120-minute limit.
+packages, builds and extracts the layout, runs pytest, both signoff configurations and their eight
+faults) took 39.8 minutes of wall time and 144 minutes of processor time on 8 cores. signoff's spec
+rows of godtsc took 1,832 s and its faults 478 s. The longest single bench is the ladder with
+tsc_phase_gen in d_cosim, about 5 processor-minutes a width at tt. On a 2-core machine the same
+processor time needs at least 72 minutes of wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
 tsc_int2 at the four crossings of the ranges on the schematic (commit 2b59423 with the dump loops
@@ -425,6 +467,6 @@ time a period, so it runs at tt only.
 | model/ | the real-number model and its step testbench |
 | flow/ | the phase generator's configuration of the stock OpenROAD flow |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for the planted faults |
-| tools/ | the gm/ID sweep (`make gmid`) and the response plot (`make plot`) |
+| tools/ | the gm/ID sweep, the layout merge, the datasheet's tables and plots, the model records and the transistor sweeps |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and notes on design failures |

@@ -77,6 +77,33 @@ every other block as schematic. Min and max are taken over every corner and samp
 typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
+From the test.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.6012 | -0.5188 | -0.1496 | % | transistors, extracted tsc_int1 |
+| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.5318 |  | 0.5844 | % | transistors, extracted tsc_int1 |
+| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.672 |  | 1.181 | % | transistors, extracted tsc_int1 |
+| Centre frequency before trim, error from 1 kHz | code 13, 27 °C, 1.8 V | -15.37 | 0.8113 | 20.08 | % | transistors, extracted tsc_int1 |
+| Q | after trim | 1.993 | 1.993 | 2 |  | transistors, extracted tsc_int1 |
+| Centre gain | after trim | -0.1811 | -0.1264 | -0.0721 | dB | transistors, extracted tsc_int1 |
+| Centre gain | after trim, tt, 10 mismatch samples | -0.3307 |  | 0.2167 | dB | transistors, extracted tsc_int1 |
+| THD | 20 mV peak at 1 kHz, after trim | -62.91 | -60.2 | -58.31 | dB | transistors, extracted tsc_int1 |
+| Supply current | tt, clock running | 6.11 | 6.11 | 6.11 | uA | transistors, extracted tsc_int1 |
+| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 13, 10 mV tones | 13.68 | 17.57 | 17.57 | dB | transistors, extracted tsc_int1 |
+| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.02 | 65.76 | 66.36 | deg | transistors, extracted tsc_int1 |
+| Output noise, 500 Hz to 2 kHz | .noise estimate, code 13 | 124 | 134.9 | 149.9 | uV | transistors, schematic (estimate) |
+| Integrator charge per phase 1, extracted against schematic | every corner | -0.6481 | -0.3997 | -0.3437 | % | extracted tsc_int1 |
+| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9305 |  | 0.98 | V | transistors, schematic |
+| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9305 |  | 0.98 | V | transistors, schematic |
+| imaster at code 31 over code 0 | every corner | 1.906 | 1.909 | 1.911 |  | transistors, schematic |
+| Trim DAC DNL | every corner | 0.0008983 | 0.0008983 | 0.07996 | LSB | transistors, schematic |
+| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 2.508 | 17.8 | 30.68 | % | transistors, extracted tsc_int1 |
+| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 2.608 | 22.64 | 46.48 | % | transistors, extracted tsc_int1 |
+| Loss into a sampling 2 pF next stage | 1 kHz | -0.009904 | -0.007257 | -0.003992 | dB | transistors, schematic |
+| Model against transistors, centre frequency | code 13 | -1.257 | -1.191 | -1.01 | % | model against extracted tsc_int1 |
+| Model against transistors, Q | code 13 | -0.708 | -0.4768 | -0.2311 | % | model against extracted tsc_int1 |
+| Model against transistors, centre gain | code 13 | -0.081 | -0.0229 | 0.0091 | dB | model against extracted tsc_int1 |
 <!-- end of electrical table -->
 
 ## Trim
@@ -100,6 +127,23 @@ two figures are at 27 °C and 1.8 V, and the last is at the corner's own supply 
 (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
+From the test.
+
+| Corner | Code found | fc at code 13 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
+|---|---|---|---|---|
+| tt | 12 | 1008.1 | -0.52 | 994.8 |
+| ss_cold | 28 | 846.3 | -0.15 | 998.1 |
+| ff_hot | 1 | 1200.8 | -0.60 | 1000.9 |
+| tt sample 1 | 12 | 1016.8 | +0.34 | 1003.5 |
+| tt sample 2 | 13 | 994.7 | -0.53 | 994.7 |
+| tt sample 3 | 12 | 1011.3 | -0.19 | 998.1 |
+| tt sample 4 | 13 | 1005.8 | +0.58 | 1005.8 |
+| tt sample 5 | 13 | 1002.8 | +0.28 | 1002.8 |
+| tt sample 6 | 12 | 1009.0 | -0.42 | 995.8 |
+| tt sample 7 | 12 | 1013.5 | +0.02 | 1000.2 |
+| tt sample 8 | 13 | 998.6 | -0.14 | 998.6 |
+| tt sample 9 | 13 | 1000.3 | +0.03 | 1000.3 |
+| tt sample 10 | 14 | 988.4 | +0.15 | 1001.5 |
 <!-- end of trim table -->
 
 ## Input range, offsets and noise
@@ -112,6 +156,14 @@ The output offset is not trimmed. It is the mean of the held output, less vcm, o
 before the trim step at code 13, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
+From the test.
+
+| Where | Output offset (mV) |
+|---|---|
+| tt | -0.52 |
+| ss_cold | -0.89 |
+| ff_hot | -0.19 |
+| tt, 10 mismatch samples | mean -2.11, sigma 5.87, from -10.23 to +6.44 |
 <!-- end of offset table -->
 
 The in-band output noise from 500 Hz to 2 kHz is an estimate from .noise of the blocks, folded as
@@ -173,6 +225,15 @@ Since the centre is proportional to τ, the width gives a coarse tuning of 12.5%
 default, on top of the 5-bit trim.
 
 <!-- logic table: typed out by tools/datasheet.py -->
+From the test.
+
+| Parameter | Value | Unit | Source |
+|---|---|---|---|
+| Failed checks of the self-checking bench around the model | 0 |  | model and RTL, Verilator |
+| Outputs still unknown after reset | 0 |  | RTL, Icarus |
+| Violations after detailed routing | 0 |  | layout of the stock flow |
+| Worst setup and hold slack, slow corner, 5% derate | 0.3637 | ns | layout of the stock flow |
+| Worst setup and hold slack, fast corner, 5% derate | 0.1279 | ns | layout of the stock flow |
 <!-- end of logic table -->
 
 ## Fourth-order ladder
@@ -191,6 +252,14 @@ input that keeps every state within ±150 mV of vcm is about 87 mV peak at the d
 ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
 
 <!-- ladder table: typed out by tools/datasheet.py -->
+From the test.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 13 | 35.77 | 36.75 | 37.9 | dB | transistors, schematic (ladder) |
+| Gain at the centre | 2 µs phase 1, code 13 | -0.7105 | 0.5184 | 2.042 | dB | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.4776 | -0.008 | 0.065 | % | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5166 | 0.5166 | 0.5166 | % | transistors, schematic (ladder) |
 <!-- end of ladder table -->
 
 ## Not verified

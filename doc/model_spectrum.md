@@ -1,6 +1,8 @@
 # Long output spectrum of the real-number model
 
-The spectrum is from the real-number model, not from transistors. The blocks are those of corner tt (build/model/out_tt/spec/model/tt/model_parameters.txt), trimmed on the model to code 13 (fc 996.1 Hz). A 20 mV-peak tone at 999.45 Hz (655 cycles in the record, so no window is needed) ran 400 periods before 16384 held samples were read, written by `make model-spectrum` (tools/model_spectrum.py).
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+
+The spectrum is from the real-number model, not from transistors. The blocks are those of corner tt (model bench at tt), trimmed on the model to code 13 (fc 996.1 Hz). A 20 mV-peak tone at 999.45 Hz (655 cycles in the record, so no window is needed) ran 400 periods before 16384 held samples were read, written by `make model-spectrum` (tools/model_spectrum.py).
 
 The model holds no noise source, so the floor is that of the arithmetic. It shows the harmonics that the pairs' third-order term makes, and nothing of the circuit's noise.
 

@@ -1,5 +1,7 @@
 # THD of the real-number model against amplitude
 
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+
 The tables and the plot are from the real-number model, not from transistors. The model's only nonlinearity is the third-order term of the transconductor pairs, measured on one finger by the model bench at each corner, so these figures show how that term grows with amplitude and leave out the buffers' and the summing stage's own distortion.
 
 The transistor THD sweep (doc/thd_sweep.md, ss_cold at code 31) read -64.1 dBc at 20 mV and -39.9 dBc at 80 mV, where the model reads -70.2 dBc and -49.0 dBc at ss_cold and its own trimmed code. The model therefore reads too little distortion and cannot stand in for the transistors on linearity.
@@ -8,9 +10,9 @@ Each corner was first trimmed on the model with the project's trim search. A ton
 
 | Corner | Parameters | Code after trim | fc after trim |
 |---|---|---|---|
-| tt | build/model/out_tt/spec/model/tt/model_parameters.txt | 13 | 996.1 Hz (-0.39%) |
-| ss_cold | build/model/out_ss_cold/spec/model/ss_cold/model_parameters.txt | 29 | 999.3 Hz (-0.07%) |
-| ff_hot | build/model/out_ff_hot/spec/model/ff_hot/model_parameters.txt | 2 | 1005.5 Hz (+0.55%) |
+| tt | model bench at tt | 13 | 996.1 Hz (-0.39%) |
+| ss_cold | model bench at ss_cold | 29 | 999.3 Hz (-0.07%) |
+| ff_hot | model bench at ff_hot | 2 | 1005.5 Hz (+0.55%) |
 
 | Amplitude (mV peak) | tt (dBc) | ss_cold (dBc) | ff_hot (dBc) |
 |---|---|---|---|

@@ -1,5 +1,7 @@
 # Trim outcome of the real-number model over mismatch draws
 
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+
 Every figure below is from the real-number model, not from transistors. At each corner the block parameters that the model bench measured were redrawn 300 times (seed 1), and the project's trim search was run on each draw exactly as it runs on the transistor biquad: a 10 mV step, the step fit, and the secant on ln fc. A draw fails when fc after trim is more than 1% off 1 kHz, Q is outside 1.8 to 2.2, or the centre gain is more than 1 dB off. Written by `make model-trim` (tools/model_trim.py).
 
 Note that the model reads fc 1.0% to 1.3% under the transistors at the same code and corner (model bench), so the codes here sit about one step above those that the transistor trim finds.
@@ -20,9 +22,9 @@ The sigmas were measured on 30 mismatch samples at tt of the model_mismatch benc
 
 | Corner | Parameters | Draws | Failures | Codes | fc after trim | Q | Centre gain |
 |---|---|---|---|---|---|---|---|
-| tt | build/model/out_tt/spec/model/tt/model_parameters.txt | 300 | 0 | 12 to 15 | -0.66% to +0.66% (sigma 0.39%) | 1.905 to 2.101 | -0.23 to +0.08 dB |
-| ss_cold | build/model/out_ss_cold/spec/model/ss_cold/model_parameters.txt | 300 | 0 | 27 to 31 | -0.78% to +0.47% (sigma 0.28%) | 1.913 to 2.096 | -0.16 to +0.08 dB |
-| ff_hot | build/model/out_ff_hot/spec/model/ff_hot/model_parameters.txt | 300 | 0 | 0 to 3 | -0.90% to +0.89% (sigma 0.52%) | 1.916 to 2.091 | -0.23 to +0.04 dB |
+| tt | model bench at tt | 300 | 0 | 12 to 15 | -0.66% to +0.66% (sigma 0.39%) | 1.905 to 2.101 | -0.23 to +0.08 dB |
+| ss_cold | model bench at ss_cold | 300 | 0 | 27 to 31 | -0.78% to +0.47% (sigma 0.28%) | 1.913 to 2.096 | -0.16 to +0.08 dB |
+| ff_hot | model bench at ff_hot | 300 | 0 | 0 to 3 | -0.90% to +0.89% (sigma 0.52%) | 1.916 to 2.091 | -0.23 to +0.04 dB |
 
 ### Codes after trim
 
