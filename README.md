@@ -44,7 +44,7 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit c310e90 with an empty HOME (its configuration, benches and
+made in a clean clone of commit 8a78a84 with an empty HOME (its configuration, benches and
 circuits are those of this commit; later commits change documents only), which ended SIGNOFF PASS.
 The last column, added here, says which netlist made each figure. "extracted tsc_int1" means the
 whole biquad with tsc_int1 as its drawn layout, extracted by signoff (capacitance only) with its
@@ -97,10 +97,11 @@ own.
 | k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (schematic, extracted tsc_int1) | at least 1.455, at most 1.545 | 1.52 |  | ff_hot | 1.517 | 1.52 | met on the schematic | block benches with extracted tsc_int1 |
 | Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.765 | dB | ss_cold | 35.765 | 37.897 | met on the schematic | schematic (tsc_ladder4) |
 | Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 2.0425 | dB | ff_hot | -0.7105 | 2.0425 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.4776 | % | ff_hot | -0.4776 | 0.065 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.4902 | % | ff_hot | -0.4902 | 0.0735 | met on the schematic | schematic (tsc_ladder4) |
 | Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.3968 | dB | ss_cold | -0.3968 | -0.2299 | met on the schematic | schematic (tsc_ladder4) |
-| Phase 1 that tsc_phase_gen gives the ladder at 6, 8 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | schematic (tsc_ladder4) and RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | 0.5166 | % | tt | 0.5166 | 0.5166 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.4361 | dB | tt | 0.4361 | 0.4361 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 0.5353 | % | tt | 0.5353 | 0.5353 | met on the schematic | schematic (tsc_ladder4) and RTL |
 
 ![Trimmed response at the three corners](doc/response.png)
 
@@ -249,7 +250,7 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | sum | deck | summing-stage gains and time constant |
 | model | command | block benches at the run's corner, the real-number model with their parameters, and the transistor biquad on the same step at code 13 |
 | ladder | command | the fourth-order ladder at phase-1 widths of 6, 8 and 10 master cycles from pulse sources, fitted from a seeded random drive |
-| ladder_cosim | command | the same with the phases from tsc_phase_gen in d_cosim (Icarus), at tt |
+| ladder_cosim, ladder_cosim_default | command | the same with the phases from tsc_phase_gen in d_cosim (Icarus), at tt, at 6 and 10 cycles and at 8 |
 | logic | command | the phase generator's self-checking testbench around the model (Verilator) and its reset test (Icarus); no corner |
 | flow | command | the phase generator through the stock OpenROAD flow, timed at the slow and fast libraries; no corner |
 | gm_dc, bias, sh, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
@@ -297,10 +298,10 @@ finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
 packages, builds and extracts the layout, runs pytest, both signoff configurations and their eight
-faults) took 39.8 minutes of wall time and 144 minutes of processor time on 8 cores. signoff's spec
-rows of godtsc took 1,832 s and its faults 478 s. The longest single bench is the ladder with
+faults) took 34.7 minutes of wall time and 145 minutes of processor time on 8 cores. signoff's spec
+rows of godtsc took 1,528 s and its faults 483 s. The longest single bench is the ladder with
 tsc_phase_gen in d_cosim, about 5 processor-minutes a width at tt. On a 2-core machine the same
-processor time needs at least 72 minutes of wall time, inside CI's 120-minute limit.
+processor time needs at least 73 minutes of wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
 tsc_int2 at the four crossings of the ranges on the schematic (commit 2b59423 with the dump loops
@@ -451,10 +452,11 @@ largest deviation of each fitted response from the ideal ladder centred on the s
 from half to twice the centre, which a one-finger slip in a tank moves by about 1 dB. Since each
 loop carries its extra delay, the centre does not follow τ exactly (the ideal ratio is 1.73 at tt
 for a τ ratio of 1.67). The rows at every corner take the phases from pulse sources with 20 ns
-edges. The ladder_cosim bench runs the same measurement at tt with the phases made by
-tsc_phase_gen in ngspice's d_cosim with Icarus, from a 4 MHz master clock with 10 ns edges, through
-bridges with 2 ns edges and 1 kΩ into the macro's clock buffers. It costs about 7 s of processor
-time a period, so it runs at tt only.
+edges. The ladder_cosim and ladder_cosim_default benches run the same measurement at tt with the
+phases made by tsc_phase_gen in ngspice's d_cosim with Icarus, from a 4 MHz master clock with 10 ns
+edges, through bridges with 2 ns edges and 1 kΩ into the macro's clock buffers, at 6 and 10 master
+cycles and at the default 8. They cost about 6 s of processor time a period, so they run at tt only,
+and the default width is a bench of its own so that the two run side by side.
 
 ## Layout of the tree
 

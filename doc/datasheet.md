@@ -77,7 +77,7 @@ every other block as schematic. Min and max are taken over every corner and samp
 typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
-From the test.
+From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ two figures are at 27 °C and 1.8 V, and the last is at the corner's own supply 
 (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
-From the test.
+From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 
 | Corner | Code found | fc at code 13 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The output offset is not trimmed. It is the mean of the held output, less vcm, o
 before the trim step at code 13, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
-From the test.
+From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 
 | Where | Output offset (mV) |
 |---|---|
@@ -225,7 +225,7 @@ Since the centre is proportional to τ, the width gives a coarse tuning of 12.5%
 default, on top of the 5-bit trim.
 
 <!-- logic table: typed out by tools/datasheet.py -->
-From the test.
+From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
@@ -252,14 +252,17 @@ input that keeps every state within ±150 mV of vcm is about 87 mV peak at the d
 ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
 
 <!-- ladder table: typed out by tools/datasheet.py -->
-From the test.
+From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 13 | 35.77 | 36.75 | 37.9 | dB | transistors, schematic (ladder) |
 | Gain at the centre | 2 µs phase 1, code 13 | -0.7105 | 0.5184 | 2.042 | dB | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.4776 | -0.008 | 0.065 | % | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5166 | 0.5166 | 0.5166 | % | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.4902 | -0.0465 | 0.0735 | % | transistors, schematic (ladder) |
+| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.3968 | -0.3766 | -0.2299 | dB | transistors, schematic (ladder) |
+| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.4361 | 0.4361 | 0.4361 | dB | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5353 | 0.5353 | 0.5353 | % | transistors, schematic (ladder) |
+| Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0001 | 0.0001 | 0.0001 | ns | transistors, schematic (ladder) |
 <!-- end of ladder table -->
 
 ## Not verified

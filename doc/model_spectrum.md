@@ -1,6 +1,6 @@
 # Long output spectrum of the real-number model
 
-The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90, whose circuits and model bench are those of commit 8a78a84 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
 
 The spectrum is from the real-number model, not from transistors. The blocks are those of corner tt (model bench at tt), trimmed on the model to code 13 (fc 996.1 Hz). A 20 mV-peak tone at 999.45 Hz (655 cycles in the record, so no window is needed) ran 400 periods before 16384 held samples were read, written by `make model-spectrum` (tools/model_spectrum.py).
 

@@ -1,6 +1,6 @@
 # THD of the real-number model against amplitude
 
-The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90, whose circuits and model bench are those of commit 8a78a84 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
 
 The tables and the plot are from the real-number model, not from transistors. The model's only nonlinearity is the third-order term of the transconductor pairs, measured on one finger by the model bench at each corner, so these figures show how that term grows with amplitude and leave out the buffers' and the summing stage's own distortion.
 

@@ -1,6 +1,6 @@
 # Trim outcome of the real-number model over mismatch draws
 
-The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
+The block parameters are those that the model bench wrote in the clean-clone CI run of commit c310e90, whose circuits and model bench are those of commit 8a78a84 (`signoff run signoff/godtsc.toml`, extracted tsc_int1).
 
 Every figure below is from the real-number model, not from transistors. At each corner the block parameters that the model bench measured were redrawn 300 times (seed 1), and the project's trim search was run on each draw exactly as it runs on the transistor biquad: a 10 mV step, the step fit, and the secant on ln fc. A draw fails when fc after trim is more than 1% off 1 kHz, Q is outside 1.8 to 2.2, or the centre gain is more than 1 dB off. Written by `make model-trim` (tools/model_trim.py).
 
