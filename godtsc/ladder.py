@@ -6,11 +6,10 @@ from functools import cached_property
 import numpy as np
 from scipy import optimize, signal
 
-from .fit import CLOCK_HZ, FitError, RecordError
+from .fit import CLOCK_HZ, LEAST_BEFORE, FitError, RecordError, _prepare
 
 ORDER = 4
 SAMPLES = 44
-LEAST_BEFORE = 4
 
 # k of one tsc_gm finger at tau = 2 us into 10 pF
 FINGER = 0.044055
@@ -142,25 +141,6 @@ class Fit:
     @cached_property
     def band(self):
         return band(np.array(self.numerator), np.array(self.denominator), self.clock)
-
-
-def _prepare(output, drive, length):
-    output = np.asarray(output, float)
-    drive = np.asarray(drive, float)
-    if output.ndim != 1 or drive.ndim != 1 or output.size != drive.size:
-        raise RecordError(f"a record of shape {output.shape} does not match an input of shape {drive.shape}")
-    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(drive))):
-        raise RecordError("the record holds samples that are not finite")
-    moved = np.nonzero(drive != drive[0])[0]
-    if moved.size == 0:
-        raise RecordError("the input never moves")
-    onset = int(moved[0])
-    if onset < LEAST_BEFORE:
-        raise RecordError(f"the record has {onset} samples before the step and the fit needs at least {LEAST_BEFORE}")
-    end = onset + length
-    if drive.size < end:
-        raise RecordError(f"the record ends {drive.size - onset} samples after the step and the fit needs {length}")
-    return output[:end], drive[:end] - drive[0], onset
 
 
 def drive(before=LEAST_BEFORE, after=SAMPLES, amplitude=0.01, seed=7):
