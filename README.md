@@ -45,7 +45,7 @@ integrator and summing circuits of that paper.
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
 made in a clean clone of commit 8a78a84 with an empty HOME (its configuration, benches and
-circuits are those of this commit; later commits change documents only), which ended SIGNOFF PASS.
+circuits are those of this commit; later commits change documents, and in code only where the ladder fit takes its record checks from the trim fit, which checks a single record in the same way), which ended SIGNOFF PASS.
 The last column, added here, says which netlist made each figure. "extracted tsc_int1" means the
 whole biquad with tsc_int1 as its drawn layout, extracted by signoff (capacitance only) with its
 parallel fingers merged, and every other block as schematic (transistors with junction areas and
