@@ -4,11 +4,12 @@ import math
 from dataclasses import dataclass, field
 
 TARGET_HZ = 1000.0
-DEFAULT_CODE = 13
+DEFAULT_CODE = 15
 LOWEST_CODE = 0
 HIGHEST_CODE = 31
-FIXED_UNITS = 34
-START_SLOPE = 0.6
+OUTPUT_UNITS = 77
+DIODE_UNITS = 79
+START_SLOPE = 0.67
 MOST_RUNS = 6
 TOLERANCE_PCT = 1.0
 
@@ -29,8 +30,18 @@ class Trim:
         return self.measured[self.code]
 
 
+def ratio(code):
+    """imaster over iref at a code: the output side's units over the input diode's."""
+    return (OUTPUT_UNITS + code) / (DIODE_UNITS + HIGHEST_CODE - code)
+
+
+def code_for(wanted_ratio):
+    """The real code at which the DAC would give this ratio."""
+    return (wanted_ratio * (DIODE_UNITS + HIGHEST_CODE) - OUTPUT_UNITS) / (1.0 + wanted_ratio)
+
+
 def _units(code):
-    return math.log(FIXED_UNITS + code)
+    return math.log(ratio(code))
 
 
 def _clamp(code):
@@ -50,7 +61,7 @@ def search(plant, target=TARGET_HZ, start=DEFAULT_CODE, slope=START_SLOPE, most_
 
     plant(code) returns a centre frequency in hertz or anything with an fc
     attribute (a Fit). The next code comes from a secant on ln fc against
-    ln(34 + code), and the search stops as soon as two adjacent codes bracket
+    the log of the DAC's ratio, and the search stops as soon as two adjacent codes bracket
     the target. A code that ends more than tolerance_pct off is returned with
     off_target set, never raised.
     """
@@ -80,7 +91,7 @@ def search(plant, target=TARGET_HZ, start=DEFAULT_CODE, slope=START_SLOPE, most_
             if math.isfinite(learnt) and learnt > 0.0:
                 slope = learnt
 
-        wanted = math.exp(_units(code) + (math.log(target) - math.log(centres[code])) / slope) - FIXED_UNITS
+        wanted = code_for(math.exp(_units(code) + (math.log(target) - math.log(centres[code])) / slope))
         following = _clamp(round(wanted))
 
         # a repeat of a measured code steps once towards the target instead

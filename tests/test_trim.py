@@ -2,13 +2,12 @@ import math
 
 import pytest
 
-from godtsc.trim import DEFAULT_CODE, FIXED_UNITS, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, search
-
-REFERENCE_UNITS = 48
+from godtsc.trim import DEFAULT_CODE, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, code_for, ratio, search
 
 
-def power_plant(f0, slope=0.6):
-    return lambda code: f0 * ((FIXED_UNITS + code) / REFERENCE_UNITS) ** slope
+def power_plant(f0, slope=0.67):
+    """fc = f0 * ((77 + code)/(79 + 31 - code))^slope, the ratio DAC's law."""
+    return lambda code: f0 * ((77 + code) / (110 - code)) ** slope
 
 
 def table_plant(centres):
@@ -26,9 +25,22 @@ def check_bounds(found):
     assert all(LOWEST_CODE <= code <= HIGHEST_CODE for code in codes(found))
 
 
-# plants on either side of the target
+# the DAC's law
 
-@pytest.mark.parametrize("f0, code", [(857.0, 28), (1160.0, 3)])
+def test_ratio_at_the_ends_and_default():
+    assert ratio(0) == pytest.approx(77 / 110)
+    assert ratio(31) == pytest.approx(108 / 79)
+    assert ratio(DEFAULT_CODE) == pytest.approx(92 / 95)
+
+
+@pytest.mark.parametrize("code", [0, 7, 15, 31])
+def test_code_for_inverts_ratio(code):
+    assert code_for(ratio(code)) == pytest.approx(code)
+
+
+# plants near both ends and in the middle, on either side of the target
+
+@pytest.mark.parametrize("f0, code", [(815.0, 31), (857.0, 27), (1000.0, 16), (1190.0, 4), (1262.0, 0)])
 def test_search_finds_code(f0, code):
     plant = power_plant(f0)
     found = search(plant)
@@ -44,7 +56,7 @@ def test_search_finds_code(f0, code):
     assert abs(plant(code) - 1000.0) < abs(plant(neighbour) - 1000.0)
 
 
-@pytest.mark.parametrize("f0", [857.0, 1160.0])
+@pytest.mark.parametrize("f0", [857.0, 1190.0])
 def test_secant_learns_slope(f0):
     found = search(power_plant(f0, slope=0.9))
     check_bounds(found)
@@ -54,8 +66,8 @@ def test_secant_learns_slope(f0):
 # the nearer of a bracketing pair, with each one nearer in turn
 
 @pytest.mark.parametrize("f0, slope, visited, kept", [
-    (938.5, 0.5, [20, 21], 20), (934.5, 0.5, [20, 21], 21),
-    (935.5, 0.5, [21, 20], 21), (921.0, 0.65, [21, 20], 20)])
+    (958.5, 0.5, [20, 21], 20), (944.0, 0.6, [20, 21], 21),
+    (953.0, 0.5, [21, 20], 21), (935.0, 0.8, [21, 20], 20)])
 def test_keeps_nearer_code(f0, slope, visited, kept):
     plant = power_plant(f0, slope)
     found = search(plant)
@@ -68,7 +80,7 @@ def test_keeps_nearer_code(f0, slope, visited, kept):
 
 # plants that cannot reach the target
 
-@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -16.03), (1500.0, 0, 21.96)])
+@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -13.69), (1500.0, 0, 18.12)])
 def test_unreachable_target_reported(f0, code, error_pct):
     found = search(power_plant(f0))
     check_bounds(found)
