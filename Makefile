@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
+.PHONY: all typical venv fingers trim-step gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
 
 all: typical
 
@@ -39,6 +39,14 @@ extracted: layout
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/tsc_int1.gds doc/tsc_int1_layout.png
+
+# one device as separate fingers, one wide instance and the finger-true form, at the end corners and over samples
+fingers: venv
+	$(PYTHON) tools/fingers.py
+
+# fc of the trim step against its size at ss_cold and the highest code, on transistors (doc/trim_step.md)
+trim-step: venv extracted
+	$(PYTHON) tools/trim_step.py
 
 # shortest block benches at the crossings of the ranges, outside CI (doc/crossings.md)
 crossings: venv

@@ -1,7 +1,7 @@
 * godtsc bench sources: supply, reference, clock and trim word as the specification feeds the macro
-* A deck that includes this file may set .param code (default 13) after it.
+* A deck that includes this file may set .param code (default 15) after it.
 
-.param code=13
+.param code=15
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}
