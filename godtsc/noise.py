@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 from .fit import CLOCK_HZ
 
@@ -213,3 +214,46 @@ def band_rms(frequency, density):
 def sampled_ktc(temperature_c, capacitance):
     """kT/C variance of a hold at the given temperature."""
     return BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+# White sequences at the injection points, carried to the held output
+
+LEAD_PERIODS = 256
+
+
+def period_transfer(point, model=None):
+    """(numerator, denominator) in powers of 1/z of the per-period transfer from a point to the held output."""
+    if point not in POINTS:
+        raise NoiseError(f"no injection point {point!r} in the per-period model")
+    model = model or PeriodModel()
+    state, drive, output, through = model.matrices()
+    column = POINTS.index(point)
+
+    # c (zI - A)^-1 b = det(zI - A + b c) / det(zI - A) - 1
+    denominator = np.poly(state)
+    numerator = np.poly(state - np.outer(drive[:, column], output)) - denominator + through[column] * denominator
+    return numerator, denominator
+
+
+def white_band_rms(point, rms, model=None, grid=None):
+    """In-band output rms of a white sequence of the given rms a period at one point."""
+    grid = band_grid() if grid is None else grid
+    model = model or PeriodModel()
+    density = np.full(grid.shape, 2.0 * rms**2 / CLOCK_HZ)
+    return band_rms(grid, np.abs(model.response(point, grid)) ** 2 * density)
+
+
+def draw(levels, periods, generator, model=None, lead=LEAD_PERIODS):
+    """Held-output noise of `periods` periods from independent white sequences at the injection points.
+
+    levels maps a point to its rms a period in volts. Each sequence starts `lead` periods early,
+    and the lead-in is dropped, so the shaped parts are already in their steady state.
+    """
+    model = model or PeriodModel()
+    total = np.zeros(periods)
+    for point, rms in levels.items():
+        if not (np.isfinite(rms) and rms >= 0.0):
+            raise NoiseError(f"a level of {rms} V at {point}")
+        white = generator.normal(0.0, rms, periods + lead)
+        total += signal.lfilter(*period_transfer(point, model), white)[lead:]
+    return total

@@ -3,6 +3,10 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
+from .fit import CLOCK_HZ, SAMPLES, Fit, RecordError, fit_step
+
 TARGET_HZ = 1000.0
 DEFAULT_CODE = 15
 LOWEST_CODE = 0
@@ -114,8 +118,6 @@ def search(plant, target=TARGET_HZ, start=DEFAULT_CODE, slope=START_SLOPE, most_
 
 def trim_biquad(testbench, temp=27.0, vdd=1.8, report=None):
     """Run the search on the whole biquad with a step fit at each code."""
-    from .fit import fit_step
-
     def plant(code):
         fitted = fit_step(*testbench.step(code, temp, vdd))
         if report:
@@ -123,3 +125,106 @@ def trim_biquad(testbench, temp=27.0, vdd=1.8, report=None):
         return fitted
 
     return search(plant)
+
+
+# Trim reading on silicon
+
+STEP_V = 0.01
+STEPS = 640
+BEFORE = 8
+RECORD = BEFORE + SAMPLES
+
+# largest step: fc within this of a 5 mV step's at ss_cold and code 31 (doc/trim_step.md)
+STEP_REFERENCE_V = 0.005
+STEP_TOLERANCE_PCT = 0.05
+
+# share of the averaged response that every turned-over record must carry
+LEAST_SCALE = 0.25
+MOST_SCALE = 1.75
+
+
+@dataclass(frozen=True)
+class Reading:
+    fit: Fit
+    steps: int
+    seconds: float
+
+    @property
+    def fc(self):
+        return self.fit.fc
+
+
+def reading_seconds(steps=STEPS, record=RECORD, clock=CLOCK_HZ):
+    """Time one code's reading takes, every period of every record sampled."""
+    return steps * record / clock
+
+
+def step_drive(amplitude=STEP_V, before=BEFORE, record=RECORD):
+    """Input of one rising record, zero-based."""
+    return np.where(np.arange(record) >= before, amplitude, 0.0)
+
+
+def step_train(steps=STEPS, amplitude=STEP_V, before=BEFORE, record=RECORD):
+    """Input of a whole reading: a square wave that turns `before` periods into each record.
+
+    The first record rises and the next falls, so every edge is a record and the records follow
+    each other without a gap.
+    """
+    levels = np.where(np.arange(steps) % 2 == 0, amplitude, 0.0)
+    previous = np.concatenate([[0.0], levels[:-1]])
+    return np.where(np.arange(record) >= before, levels[:, None], previous[:, None]).ravel()
+
+
+def read_code(records, steps=STEPS, amplitude=STEP_V, clock=CLOCK_HZ):
+    """Fitted reading of one code from its step records, one a row in the order taken.
+
+    The rows alternate as step_train does, rising first. Each falling record is turned over,
+    the records are averaged and the average is fitted as one rising step. A reading with a
+    record missing, of the wrong length, not finite, or not carrying its step is refused.
+    """
+    if steps < 2 or steps % 2:
+        raise ValueError(f"a reading takes an even number of steps, not {steps}")
+    records = np.asarray(records, float)
+    if records.ndim != 2 or records.shape != (steps, RECORD):
+        raise RecordError(f"a reading takes {steps} records of {RECORD} samples, not an array of shape {records.shape}")
+    bad = np.nonzero(~np.all(np.isfinite(records), axis=1))[0]
+    if bad.size:
+        raise RecordError(f"record {bad[0]} of the reading holds samples that are not finite")
+
+    # falling records turned over, each less its samples before the step
+    turned = records * np.where(np.arange(steps) % 2 == 0, 1.0, -1.0)[:, None]
+    averaged = turned.mean(axis=0)
+    moved = turned - turned[:, :BEFORE].mean(axis=1, keepdims=True)
+    template = averaged - averaged[:BEFORE].mean()
+    energy = float(template @ template)
+    if energy <= 0.0:
+        raise RecordError("the averaged reading holds no response")
+    scales = moved @ template / energy
+    outside = np.nonzero((scales < LEAST_SCALE) | (scales > MOST_SCALE))[0]
+    if outside.size:
+        first = outside[0]
+        raise RecordError(f"record {first} carries {scales[first]:.2f} of the averaged response, outside "
+                          f"{LEAST_SCALE:g} to {MOST_SCALE:g} (a step missing, reversed or out of order)")
+
+    fitted = fit_step(averaged, step_drive(amplitude), clock=clock)
+    return Reading(fitted, steps, reading_seconds(steps, RECORD, clock))
+
+
+def largest_true_step(centres, reference=STEP_REFERENCE_V, tolerance_pct=STEP_TOLERANCE_PCT):
+    """Largest step whose fc, and that of every smaller step, is within tolerance of the reference step's.
+
+    centres maps a step in volts to the fc it read.
+    """
+    if reference not in centres:
+        raise ValueError(f"no fc for the {reference * 1e3:g} mV reference step")
+    for step, fc in centres.items():
+        if not (math.isfinite(step) and step > 0.0 and math.isfinite(fc) and fc > 0.0):
+            raise ValueError(f"a step of {step} V read fc {fc} Hz")
+    chosen = None
+    for step in sorted(centres):
+        if step < reference:
+            continue
+        if abs(100.0 * (centres[step] / centres[reference] - 1.0)) > tolerance_pct:
+            break
+        chosen = step
+    return chosen

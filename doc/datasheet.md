@@ -111,20 +111,45 @@ From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 The centre frequency before trim spreads from about -15% to +20% over the process corners, mostly
 from the MIM capacitance (±11.5%) and the pair's gm. Trim is taken once at 27 °C and 1.8 V:
 
-1. Apply the default code 13 and a 10 mV step at the input in phase 2.
-2. Sample `out` once a period in phase 2, 8 samples before the step and 64 after it. Averaging 16
-   repeated steps is advised on silicon, where noise would otherwise bias the reading.
-3. Fit y[n] + a1·y[n−1] + a0·y[n−2] = b2·x[n] + b1·x[n−1] + b0·x[n−2] by least squares and read fc
-   from the poles.
+1. Apply the default code 13 and, at the input, a 10 mV square wave that changes level in phase 2
+   once every 72 periods, rising first.
+2. Sample `out` once a period in phase 2. Each edge gives a record of 8 samples before it and 64
+   after it, and one reading takes 640 records, which is 1.84 s a code at the 25 kHz clock.
+3. Turn each falling record over, average the 640 records, and fit y[n] + a1·y[n−1] + a0·y[n−2] =
+   b2·x[n] + b1·x[n−1] + b0·x[n−2] to the average by output error, with the offset and the initial
+   state free. Read fc from the fitted H(z).
 4. Move the code by a secant on ln fc against ln(34 + code), clamped to 0 to 31, and stop once two
    adjacent codes bracket 1 kHz. Keep the nearer one.
 
-The search is godtsc/trim.py, and it needs two to four steps. The DAC sets imaster = (34 + code)/48 ·
+Steps 1 to 3 are read_code in godtsc/trim.py. A reading is refused when a record is missing, is not
+finite, or carries less than a quarter or more than 1.75 times the averaged response, which is what a
+lost or reversed step gives.
+
+The step is kept small because the input pairs compress, and a compressed step reads fc low. At
+ss_cold and code 31, where the pairs have the least headroom, a 10 mV step reads fc 0.007% under a
+5 mV step, a 20 mV step 0.066% under and a 40 mV step 0.37% under, against at most 0.05%. These
+are one transient run a step at 27 °C and 1.8 V with the extracted tsc_int1 (doc/trim_step.md,
+`make trim-step` on commit 4e3b375 while the other cells were being changed, so the record is to be
+made again on the final circuit).
+
+The number of steps is set by the circuit's own noise. At ff_hot, the noisiest corner, the noise
+bench estimates 149.9 µV in 500 Hz to 2 kHz (`signoff sim signoff/godtsc.toml noise --corner ff_hot`
+on commit fcb94bb, schematic). Most of it is white, 372 µV rms a sample from the summing stage, the
+output buffer and the output hold's kT/C. The rest comes from the transconductors and the hold
+buffers, enters the integrating and hold nodes and is shaped by the filter. The fit_noise bench
+draws both parts at these levels with fixed seeds, carries them to the output through the per-period
+model and reads 1000 synthesized trains with read_code. A 640-step reading then errs by 0.088% rms
+and 0.29% at worst (fit_noise bench on the per-period model, no circuit, `signoff sim
+signoff/godtsc.toml fit_noise`). Each part is drawn white at its in-band level, so flicker noise
+below 500 Hz is not in these figures.
+
+The search is godtsc/trim.py, and it needs two to four readings. The DAC sets imaster = (34 + code)/48 ·
 iref, so one code moves fc by about 1.3% near code 0 and 0.9% near code 31.
 
-The trim bench runs this search at every corner and mismatch sample of the sign-off run. The first
-two figures are at 27 °C and 1.8 V, and the last is at the corner's own supply and temperature
-(0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
+The trim bench runs this search at every corner and mismatch sample of the sign-off run, with one
+step a code and no averaging. ngspice's devices make no noise in a transient, so a single record reads
+what 640 would. The first two figures are at 27 °C and 1.8 V, and the last is at the corner's own
+supply and temperature (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
 From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
