@@ -1,4 +1,4 @@
-* godtsc current: supply current at the default code
+* godtsc current: supply current at the default code and at the highest code
 .include $ROOT/cells/tsc_int2.spice
 .include $ROOT/cells/tsc_sum.spice
 .include $ROOT/cells/tsc_sh.spice
@@ -21,5 +21,17 @@ tran 1u 400u 200u 0.25u
 meas tran idd_avg avg i(vdd) from=200u to=400u
 let idd = -idd_avg*1e6
 echo "idd_ua = $&idd"
+
+* highest code, which sets every tail at its largest current
+alterparam code = 31
+reset
+op
+let vc = v(vcm)
+alterparam vic = $&vc
+reset
+tran 1u 400u 200u 0.25u
+meas tran idd_high avg i(vdd) from=200u to=400u
+let idd = -idd_high*1e6
+echo "idd_code31_ua = $&idd"
 .endc
 .end

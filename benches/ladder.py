@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from godtsc import ladder  # noqa: E402
+from godtsc import ladder, trim  # noqa: E402
 from godtsc.command import run, say  # noqa: E402
 from godtsc.spice import SimulationError, adapt_header, own_levels, run_deck  # noqa: E402
 
@@ -23,7 +23,7 @@ LEVELS = ("tsc_int2", "tsc_sum", "tsc_sh", "tsc_ladder4")
 WIDTHS = (6, 8, 10)
 MASTER_CYCLE = 250e-9
 DEFAULT_WIDTH = 8
-CODE = 13
+CODE = trim.DEFAULT_CODE
 
 PERIOD = 40e-6
 BEFORE = 4

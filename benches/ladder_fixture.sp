@@ -3,7 +3,7 @@
 * sets .param code, defines the signal source "vsig sig ...", and sets vic to the vcm of an
 * operating point run beforehand.
 
-.param code=13 vic=0.95
+.param code=15 vic=0.95
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}

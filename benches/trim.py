@@ -21,6 +21,22 @@ def describe(code, fitted):
     say(f"code {code}: fc {fitted.fc:.2f} Hz, Q {fitted.q:.3f}, gain {fitted.gain_db:+.3f} dB")
 
 
+def bracket_step(bench, found):
+    """fc step in percent between the two adjacent codes about 1 kHz, or about the end code that trim kept."""
+    centres = dict(found.runs)
+    low = next((code for code in sorted(centres) if code + 1 in centres and
+                min(centres[code], centres[code + 1]) <= trim.TARGET_HZ <= max(centres[code], centres[code + 1])), None)
+    if low is None:
+        # trim ran out of range, so the step is read towards the inside of the range
+        neighbour = found.code + 1 if found.code < trim.HIGHEST_CODE else found.code - 1
+        if neighbour not in centres:
+            fitted = fit_step(*bench.step(neighbour, TRIM_TEMP, TRIM_VDD))
+            describe(neighbour, fitted)
+            centres[neighbour] = fitted.fc
+        low = min(found.code, neighbour)
+    return low, 100.0 * (centres[low + 1] / centres[low] - 1.0)
+
+
 def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -39,7 +55,10 @@ def main():
         held = fit_step(*bench.step(found.code, temp, vdd))
         say(f"held code {found.code} at {temp:g} C and {vdd:g} V")
         describe(found.code, held)
-    say(f"{len(found.runs) + (held is not found.record)} runs in {time.monotonic() - started:.1f} s")
+    low, step_pct = bracket_step(bench, found)
+    held_temp, held_vdd = (TRIM_TEMP, TRIM_VDD) if held is found.record else (temp, vdd)
+    current = bench.step_current(found.code, held_temp, held_vdd)
+    say(f"trimmed in {len(found.runs)} runs, {time.monotonic() - started:.1f} s in all")
 
     print(f"fc_hz = {held.fc:.2f}")
     print(f"fc_error_pct = {found.error_pct:.4f}")
@@ -48,6 +67,9 @@ def main():
     print(f"centre_gain_db = {held.gain_db:.4f}")
     print(f"fc_untrimmed_error_pct = {100.0 * (untrimmed.fc / trim.TARGET_HZ - 1.0):.4f}")
     print(f"trim_code = {found.code}")
+    print(f"bracket_step_pct = {step_pct:.4f}")
+    print(f"bracket_low_code = {low}")
+    print(f"idd_trimmed_ua = {current:.4f}")
 
 
 if __name__ == "__main__":

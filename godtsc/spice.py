@@ -17,6 +17,7 @@ LEAD_IN = 1
 MAX_STEP = 0.5e-6
 LEVELS = ("tsc_int1", "tsc_int2", "tsc_sum", "tsc_sh", "tsc_biquad")
 OUTPUT = "samples.txt"
+CURRENT = re.compile(r"(?m)^supply_current_ua = (\S+)\s*$")
 KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 # lines of an ngspice log that make its results worthless
@@ -131,8 +132,14 @@ class Testbench:
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                    Path(os.environ["SIGNOFF_DIR"]), root)
 
-    def deck(self, temp, vdd, code, periods, step_amp=0.0, step_at=1.0, tone_amp=0.0, tone_freq=1e3):
+    def deck(self, temp, vdd, code, periods, step_amp=0.0, step_at=1.0, tone_amp=0.0, tone_freq=1e3,
+             current_from=None, current_to=None):
         root = self.root.resolve()
+        current = ""
+        if current_from is not None:
+            current = (f"meas tran idd_avg avg i(vdd) from={current_from:.9g} to={current_to:.9g}\n"
+                       "let idd = -idd_avg*1e6\n"
+                       'echo "supply_current_ua = $&idd"\n')
         header = adapt_header(Path(self.header).read_text(), temp, vdd)
         levels = own_levels(Path(self.netlist).read_text())
         levels = "\n".join(f'.include "{root}/cells/{level}.spice"' for level in levels)
@@ -154,9 +161,9 @@ op
 let vc = v(vcm)
 alterparam vic = $&vc
 reset
-save v(out) v(vcm)
+save v(out) v(vcm){" i(vdd)" if current else ""}
 tran 1u {periods * PERIOD:.9g} 0 {self.max_step:.9g}
-set wr_singlescale
+{current}set wr_singlescale
 set wr_vecnames
 wrdata {OUTPUT} v(out) v(vcm)
 .endc
@@ -175,10 +182,31 @@ wrdata {OUTPUT} v(out) v(vcm)
         # is no free response of the filter. It is simulated and dropped.
         periods = LEAD_IN + before + after
         at = (LEAD_IN + before - 1) * PERIOD + STEP_AT
-        name = f"step_code{code}_{temp:g}C_{vdd:g}V"
-        output = self.simulate(name, temp, vdd, code, periods, step_amp=amplitude, step_at=at)[LEAD_IN:]
+        window = {}
+        if before >= 2:
+            window = dict(current_from=LEAD_IN * PERIOD, current_to=(LEAD_IN + before - 1) * PERIOD)
+        output = self.simulate(self._step_name(code, temp, vdd), temp, vdd, code, periods, step_amp=amplitude,
+                               step_at=at, **window)[LEAD_IN:]
         drive = np.where(np.arange(before + after) >= before, amplitude, 0.0)
         return output, drive
+
+    @staticmethod
+    def _step_name(code, temp, vdd):
+        return f"step_code{code}_{temp:g}C_{vdd:g}V"
+
+    def step_current(self, code, temp, vdd):
+        """Supply current in uA of a step run already made, averaged over its whole periods before the step."""
+        log = Path(self.folder) / self._step_name(code, temp, vdd) / "run.log"
+        found = CURRENT.findall(log.read_text(errors="replace")) if log.is_file() else []
+        if len(found) != 1:
+            raise SimulationError(f"{log} holds {len(found)} supply-current lines, not one")
+        try:
+            current = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{log} gives a supply current of '{found[0]}'") from None
+        if not np.isfinite(current) or current <= 0.0:
+            raise SimulationError(f"{log} gives a supply current of {current} uA")
+        return current
 
     def tone(self, code, temp, vdd, periods, amplitude=0.02, frequency=1e3):
         """Held samples of a tone that starts at the first sample."""

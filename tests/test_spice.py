@@ -196,6 +196,33 @@ def test_step_input(tmp_path):
     assert re.search(r"(?m)^tran 1u 0\.00016 0 ", deck)
 
 
+def test_step_current_read_from_log(tmp_path):
+    program = fake_program(tmp_path, f"shutil.copy({str(CASES / 'samples_held.txt')!r}, 'samples.txt')\n"
+                                     "print('supply_current_ua = 6.125')")
+    bench = make_bench(tmp_path, program)
+    bench.step(13, 27, 1.8, before=2, after=1)
+    assert bench.step_current(13, 27, 1.8) == pytest.approx(6.125)
+    deck = (tmp_path / "runs" / "step_code13_27C_1.8V" / "run.sp").read_text()
+    assert "meas tran idd_avg avg i(vdd) from=4e-05 to=8e-05" in deck
+    assert "save v(out) v(vcm) i(vdd)" in deck
+
+
+@pytest.mark.parametrize("printed, message", [("", "0 supply-current lines"), ("supply_current_ua = abc", "of 'abc'"),
+                                              ("supply_current_ua = -1.5", "of -1.5 uA")])
+def test_step_current_missing_or_garbled(tmp_path, printed, message):
+    program = fake_program(tmp_path, f"shutil.copy({str(CASES / 'samples_held.txt')!r}, 'samples.txt')\n"
+                                     f"print({printed!r})")
+    bench = make_bench(tmp_path, program)
+    bench.step(13, 27, 1.8, before=2, after=1)
+    with pytest.raises(SimulationError, match=message):
+        bench.step_current(13, 27, 1.8)
+
+
+def test_step_current_without_run(tmp_path):
+    with pytest.raises(SimulationError, match="0 supply-current lines"):
+        make_bench(tmp_path).step_current(13, 27, 1.8)
+
+
 def test_environment_required(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
@@ -223,3 +250,6 @@ def test_biquad_step_in_ngspice(tmp_path):
     assert output.shape == drive.shape == (10,)
     assert np.all(np.abs(output[:4] - output[:4].mean()) < 1e-3)
     assert output[7] - output[:4].mean() > 1.5e-3
+
+    # about 6 uA over the three whole periods before the step
+    assert 4.0 < bench.step_current(13, 27, 1.8) < 9.0

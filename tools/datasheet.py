@@ -1,7 +1,7 @@
 """Type out the datasheet's tables from a signoff run of signoff/godtsc.toml.
 
 The electrical table comes from the run's values.csv, the trim table from the trim bench's logs and
-the offset table from the held output before the trim step at the default code.
+the offset table from the settled offset that the step fit finds at the default code.
 """
 
 import argparse
@@ -15,12 +15,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from godtsc.fit import fit_step  # noqa: E402
 from godtsc.spice import LEAD_IN, OUTPUT, read_samples  # noqa: E402
 from godtsc.trim import DEFAULT_CODE  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = tuple(f"tt_sample_{index}" for index in range(1, 11))
 BEFORE, AFTER = 8, 64
+STEP_V = 0.01
+DEFAULT = f"code {DEFAULT_CODE}"
 
 EXTRACTED = "transistors, extracted tsc_int1"
 SCHEMATIC = "transistors, schematic"
@@ -31,31 +34,35 @@ ROWS = [
     ("fc_trimmed", "Centre frequency after trim, error from 1 kHz", "27 °C, 1.8 V, code from the trim search", EXTRACTED),
     ("fc_trimmed_mismatch", "Centre frequency after trim, error from 1 kHz", "tt, 10 mismatch samples", EXTRACTED),
     ("fc_drift", "Centre frequency drift from its trimmed value", "code held, 0 to 70 °C, 1.62 to 1.98 V", EXTRACTED),
-    ("untrimmed_spread", "Centre frequency before trim, error from 1 kHz", "code 13, 27 °C, 1.8 V", EXTRACTED),
+    ("untrimmed_spread", "Centre frequency before trim, error from 1 kHz", f"{DEFAULT}, 27 °C, 1.8 V", EXTRACTED),
     ("q", "Q", "after trim", EXTRACTED),
     ("centre_gain", "Centre gain", "after trim", EXTRACTED),
     ("centre_gain_mismatch", "Centre gain", "after trim, tt, 10 mismatch samples", EXTRACTED),
     ("thd", "THD", "20 mV peak at 1 kHz, after trim", EXTRACTED),
-    ("supply_current", "Supply current", "tt, clock running", EXTRACTED),
-    ("function_corners", "Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz", "code 13, 10 mV tones", EXTRACTED),
+    ("supply_current", "Supply current", f"tt, {DEFAULT}, clock running", EXTRACTED),
+    ("supply_current_trimmed", "Supply current", "trimmed code, at the corner's supply and temperature", EXTRACTED),
+    ("supply_current_highest_code", "Supply current", "code 31, 70 °C, 1.98 V", EXTRACTED),
+    ("function_corners", "Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz", f"{DEFAULT}, three 10 mV tones", EXTRACTED),
     ("buffer_stability", "Phase margin of the buffers and dump loops", "real loads, hold switch open and closed", EXTRACTED),
-    ("noise", "Output noise, 500 Hz to 2 kHz", ".noise estimate, code 13", "transistors, schematic (estimate)"),
+    ("noise", "Output noise, 500 Hz to 2 kHz", f".noise estimate, {DEFAULT}", "transistors, schematic (estimate)"),
     ("charge_extracted", "Integrator charge per phase 1, extracted against schematic", "", "extracted tsc_int1"),
     ("vcm_window", "vcm, lowest over every code", "0 to 70 °C, 1.62 to 1.98 V", SCHEMATIC),
     ("vcm_window_high", "vcm, highest over every code", "0 to 70 °C, 1.62 to 1.98 V", SCHEMATIC),
     ("dac_span", "imaster at code 31 over code 0", "", SCHEMATIC),
     ("dac_dnl", "Trim DAC DNL", "", SCHEMATIC),
+    ("trim_bracket_step", "fc step between the two codes about 1 kHz", "27 °C, 1.8 V", EXTRACTED),
+    ("trim_bracket_step_mismatch", "fc step between the two codes about 1 kHz", "tt, 10 mismatch samples", EXTRACTED),
     ("trim_range_low", "fc at code 0 under 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("trim_range_high", "fc at code 31 over 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("sampled_load_loss", "Loss into a sampling 2 pF next stage", "1 kHz", SCHEMATIC),
-    ("model_agreement", "Model against transistors, centre frequency", "code 13", "model against extracted tsc_int1"),
-    ("model_q_agreement", "Model against transistors, Q", "code 13", "model against extracted tsc_int1"),
-    ("model_gain_agreement", "Model against transistors, centre gain", "code 13", "model against extracted tsc_int1"),
+    ("model_agreement", "Model against transistors, centre frequency", DEFAULT, "model against extracted tsc_int1"),
+    ("model_q_agreement", "Model against transistors, Q", DEFAULT, "model against extracted tsc_int1"),
+    ("model_gain_agreement", "Model against transistors, centre gain", DEFAULT, "model against extracted tsc_int1"),
 ]
 
 LADDER_ROWS = [
-    ("ladder_selectivity", "Selectivity, centre gain over the larger at a quarter and four times the centre", "2 µs phase 1, code 13", LADDER),
-    ("ladder_passband_gain", "Gain at the centre", "2 µs phase 1, code 13", LADDER),
+    ("ladder_selectivity", "Selectivity, centre gain over the larger at a quarter and four times the centre", f"2 µs phase 1, {DEFAULT}", LADDER),
+    ("ladder_passband_gain", "Gain at the centre", f"2 µs phase 1, {DEFAULT}", LADDER),
     ("ladder_tuning", "Centre at 2.5 µs over 1.5 µs, error against the ideal ladder", "pulse-source phases", LADDER),
     ("ladder_shape", "Largest deviation from the ideal ladder, half to twice the centre", "1.5, 2 and 2.5 µs phase 1", LADDER),
     ("ladder_cosim_gain", "Gain at the centre", "phases from tsc_phase_gen in d_cosim, 2 µs, tt", LADDER),
@@ -126,7 +133,7 @@ def figure(log, name):
 
 
 def trim_table(spec):
-    lines = ["| Corner | Code found | fc at code 13 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |",
+    lines = [f"| Corner | Code found | fc at {DEFAULT} (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |",
              "|---|---|---|---|---|"]
     for corner in CORNERS + SAMPLES:
         path = spec / "trim" / corner / "command.log"
@@ -140,9 +147,11 @@ def trim_table(spec):
 
 
 def offset_mv(folder):
+    """Settled output offset of the trim step at the default code, from its fit."""
     record = folder / f"step_code{DEFAULT_CODE}_27C_1.8V" / OUTPUT
-    samples = read_samples(record, LEAD_IN + BEFORE + AFTER)[LEAD_IN:LEAD_IN + BEFORE]
-    return 1e3 * float(np.mean(samples))
+    samples = read_samples(record, LEAD_IN + BEFORE + AFTER)[LEAD_IN:]
+    drive = np.where(np.arange(BEFORE + AFTER) >= BEFORE, STEP_V, 0.0)
+    return 1e3 * fit_step(samples, drive).offset
 
 
 def offset_table(spec):
