@@ -63,11 +63,12 @@ xi2h u2h v2h vcm vcm p1h p1bh p2o p2bo vbn vdd 0 tsc_int2
 * must be kept equal to the cell. Each copy has its own bias diode, because the 1 A injection would
 * reach the other circuits through vbn.
 .subckt dump_probe u dump gate vbn vdd vss nf=1
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w={nf*4} l=16 nf={nf} ad={nf*1.16} as={nf*1.16} pd={nf*8.58} ps={nf*8.58}
-xa mirror u tail vss sky130_fd_pr__nfet_01v8_lvt w={nf*1} l=1 nf={nf} ad={nf*0.29} as={nf*0.29} pd={nf*2.58} ps={nf*2.58}
-xb dump gate tail vss sky130_fd_pr__nfet_01v8_lvt w={nf*1} l=1 nf={nf} ad={nf*0.29} as={nf*0.29} pd={nf*2.58} ps={nf*2.58}
-xpd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w={nf*1} l=1 nf={nf} ad={nf*0.29} as={nf*0.29} pd={nf*2.58} ps={nf*2.58}
-xpo dump mirror vdd vdd sky130_fd_pr__pfet_01v8 w={nf*1} l=1 nf={nf} ad={nf*0.29} as={nf*0.29} pd={nf*2.58} ps={nf*2.58}
+.param fingers={nf}
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m={fingers} mult={fingers} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa mirror u tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb dump gate tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo dump mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dump_probe
 
 * steering front ends of tsc_int1 and tsc_int2 around the opened dump load, inputs at vcm

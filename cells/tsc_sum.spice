@@ -6,11 +6,9 @@ xgm_u u1 vcm sum vbn vdd vss tsc_gm nf=1
 xgm_v v1 vcm sum vbn vdd vss tsc_gm nf=1
 
 * load, three fingers diode-connected through the inn side
-* Three 1-finger instances rather than one of nf=3: the kit shifts the threshold at a corner by an
-* amount that depends on a device's total width, which moves a 1:3 finger ratio by 1% at ss.
-xload1 vcm sum sum vbn vdd vss tsc_gm nf=1
-xload2 vcm sum sum vbn vdd vss tsc_gm nf=1
-xload3 vcm sum sum vbn vdd vss tsc_gm nf=1
+* One instance of three fingers reads the corners as three separate fingers do, because tsc_gm is
+* written finger-true, so the 1:3 ratio holds at every corner.
+xload vcm sum sum vbn vdd vss tsc_gm nf=3
 
 * estimated wire load of the summing node
 cw_sum sum vss 15f

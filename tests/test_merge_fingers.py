@@ -19,29 +19,42 @@ def values(device):
     return {name: value for name, value in (pair.split("=", 1) for pair in device.split()[6:])}
 
 
-def test_fingers_in_both_directions_merge_with_junctions_on_their_nets():
+def test_fingers_merge_finger_true_with_one_fingers_junctions_on_their_nets():
     _, devices, _, _ = merged_devices()
     first = devices["X0"]
-    assert first.split()[1:5] == ["a", "g", "b", "vss"]
+    assert first.split()[1:6] == ["a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8"]
     numbers = values(first)
-    # X1 has its drain on b, the merged source: its 0.2 drain area adds to as, its 0.4 source area to ad
-    assert float(numbers["ad"]) == pytest.approx(0.7)
-    assert float(numbers["as"]) == pytest.approx(0.3)
-    assert float(numbers["pd"]) == pytest.approx(6.0)
-    assert float(numbers["ps"]) == pytest.approx(3.0)
-    assert numbers["nf"] == "2"
-    assert numbers["w"] == "{2*1}"
+    assert numbers["w"] == "1"
+    assert numbers["m"] == "2"
+    assert numbers["mult"] == "2"
+    assert "nf" not in numbers
+    # X1 has its drain on b, the merged source: its 0.2 drain area adds to as and its 0.4 source
+    # area to ad, and the kit multiplies each terminal's share by m = 2
+    assert float(numbers["ad"]) == pytest.approx(0.35)
+    assert float(numbers["as"]) == pytest.approx(0.15)
+    assert float(numbers["pd"]) == pytest.approx(3.0)
+    assert float(numbers["ps"]) == pytest.approx(1.5)
+
+
+def test_finger_of_another_width_stays_its_own_device():
+    _, devices, _, _ = merged_devices()
+    narrow = values(devices["X4"])
+    assert devices["X4"].split()[1:5] == ["a", "g", "b", "vss"]
+    assert (narrow["w"], narrow["m"], narrow["mult"]) == ("0.42", "1", "1")
+    assert float(narrow["ad"]) == pytest.approx(0.12)
+    assert values(devices["X0"])["m"] == "2"
 
 
 def test_other_length_or_gate_stays_its_own_device():
     _, devices, _, _ = merged_devices()
-    assert set(devices) == {"X0", "X2"}
-    assert values(devices["X2"])["nf"] == "1"
+    assert set(devices) == {"X0", "X2", "X4"}
+    assert values(devices["X2"])["m"] == "1"
+    assert values(devices["X2"])["w"] == "2"
 
 
 def test_dummy_dropped_and_capacitor_kept():
     kept, _, dropped, transistors = merged_devices()
     assert dropped == 1
-    assert transistors == 4
+    assert transistors == 5
     assert "C0 a vss 1.5f" in kept
     assert not any(line.startswith("X3") for line in kept)
