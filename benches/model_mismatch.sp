@@ -1,5 +1,5 @@
 * godtsc model mismatch: the blocks behind the model's parameters, one of each as the integrators use them
-.param code=13
+.param code=15
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}

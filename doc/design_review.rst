@@ -230,3 +230,105 @@ The ideal H(z) of the rounded finger counts, the ladder's sensitivity to mismatc
 0.6%, gain sigma 0.1 dB at s = 1 over 2000 draws), its sensitivity to leak and buffer gain, its
 stability at 1.5 and 2.5 µs at every corner (pole radius at most 0.976), the fourth-order fit on 80
 samples, and the centre and selectivity measures were checked in the same reading and found sound.
+
+Review of the macro as specified
+--------------------------------
+
+Once every row of the specification stood, two stretch rows aside, a reader outside the design went
+through the specification, the plan, the README, the datasheet, the cells, the trim and fit code, the
+model, the phase generator and the failure notes, by reading, by the records of the clean-clone CI
+run of commit 8a78a84 and by small numpy models, with no new transistor run. Its findings T1 to T5
+changed the plan, and a reading of those changes against the built design, the kit's model text and
+a per-period model of the ladder found P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The linear DAC's step is 1/(34 + code) of the current, worst at code 0, where the fast corner
+       trims. At ff_hot codes 0, 1 and 2 read 974.9, 993.99 and 1012.38 Hz, steps of 1.96% and
+       1.85% in fc, so half a step takes 0.98% of the 1% and about 3% of fast parts trim outside it.
+     - serious
+     - tsc_dac is a ratio DAC, imaster = iref·(A + code)/(B + 31 − code), whose relative step is
+       nearly the same at every code.
+     - the DAC bench's largest current step (row ``dac_step``); the trim bench's fc step between
+       the two codes that bracket 1 kHz (rows ``trim_bracket_step`` and
+       ``trim_bracket_step_mismatch``); ``make corner-mismatch-drawn``.
+   * - T2
+     - The fit_noise row drew white noise, where the circuit's noise is partly shaped by H(z) like
+       the step response. Drawn that way, 16 averaged 10 mV steps read fc with 0.50% rms.
+     - serious
+     - fit_noise draws every source of the noise bench at its own injection point and level through
+       the per-period model, and the production reading (godtsc/trim.py) averages 640 alternating
+       10 mV steps, 1.84 s a code.
+     - the row ``fit_noise_fc_error`` (at most 0.1% rms); pytest ``test_reading``; the datasheet's
+       trim procedure.
+   * - T3
+     - tsc_phase_gen accepts phase-1 widths at which the ladder oscillates (from 12.5 master cycles
+       at ff_hot), and the ladder's shape row, judged against an ideal ladder of the same scale,
+       cannot see it.
+     - serious
+     - Not covered yet: the width clamp at 16 cycles and the ladder in LDI timing are later work.
+       The ladder stays specified for 6 to 10 master cycles.
+     - not covered yet.
+   * - T4
+     - The kit's combined models scale the corner shift of the threshold by the instance width (1.55
+       for a 0.42 µm nfet_01v8 finger, 1.04 for eight written as one 3.36 µm instance). The cells and
+       the merged extraction wrote total width, so the end corners read closer together than the
+       drawn fingers: the finger-by-finger extraction read the range margins at 1.92% and 2.08%
+       where the merged one read 2.51% and 2.61%.
+     - serious
+     - Every multi-finger kit device is written finger-true, one instance of the finger's width with
+       m = N and mult = N and one finger's junctions, in the cells and in the merged extraction.
+     - ``make fingers`` (one device as separate fingers, one wide instance and the finger-true form,
+       doc/notes/finger-true-netlists.md); pytest ``test_merge_fingers``; the rows
+       ``trim_range_low`` and ``trim_range_high``.
+   * - T5
+     - Drawing the rest of the macro finger by finger would take a whole-biquad period from about
+       0.6 s to about 3.3 s of processor time.
+     - serious for the next step
+     - Not covered yet: no further block is drawn. The whole-biquad benches take the merged
+       finger-true extraction of tsc_int1.
+     - not covered yet.
+   * - P1
+     - A ratio DAC with A = B = 78 shifts the range up and leaves ff_hot at code 0 only 1.8 to 1.9%
+       under 1 kHz.
+     - serious
+     - A = 77 and B = 79.
+     - the rows ``trim_range_low`` and ``trim_range_high``; ``dac_span``.
+   * - P2
+     - The ladder's LDI phases were split by integrator index, which keeps a two-delay loop between
+       int1 and int3.
+     - serious
+     - Not covered yet: the ladder in LDI timing is later work.
+     - not covered yet.
+   * - P3
+     - The names p1b and p2b already mean the complements of p1 and p2, so the delayed phases need
+       names of their own.
+     - serious
+     - Not covered yet: the delayed phases (p3, p3b, p4, p4b) come with the LDI ladder.
+     - not covered yet.
+   * - P4
+     - A larger trim step compresses the pairs: a 40 mV step reads fc about 1% low against 10 mV.
+     - serious
+     - The step is the largest whose fc is within 0.05% of a 5 mV step's at ss_cold and code 31,
+       from one transistor run: 10 mV (20 mV reads 0.066% low).
+     - ``make trim-step`` (doc/trim_step.md).
+   * - P5
+     - The CI budget was set against the 120-minute limit, not the 30-minute aim.
+     - serious against the check
+     - The function bench's three tones run in one transient, and CI's wall and processor time are
+       written in the README against the 30-minute aim.
+     - README's verification section.
+
+The minor findings were taken up too. The datasheet's output offsets are the step fit's settled
+offset, not the mean of the first samples after the start. The supply current is also given at the
+trimmed code at every corner and at code 31 at 70 °C and 1.98 V (rows ``supply_current_trimmed``
+and ``supply_current_highest_code``). The model's 1.0 to 1.3% fc offset against the transistors is
+not found yet (doc/notes/model-fc-agreement.md), so its trim yield does not stand for the transistors'.

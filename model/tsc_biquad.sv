@@ -47,12 +47,12 @@ module tsc_biquad (
     bit  settled;
 
     initial begin
-        code = 13;
+        code = 15;
         for (int index = 0; index < CODES; index++) begin
-            imaster[index] = (34.0 + index) / 48.0 * 1.0e-6;
-            finger_gm[index] = 0.2203e-6 * ((34.0 + index) / 47.0) ** 0.6;
+            imaster[index] = (77.0 + index) / (110.0 - index) * 1.0e-6;
+            finger_gm[index] = 0.2203e-6 * ((77.0 + index) / (110.0 - index)) ** 0.6;
         end
-        gm_imaster = imaster[13];
+        gm_imaster = imaster[15];
         gm11 = 4.0 * 0.2203e-6;
         gm12 = 5.0 * 0.2203e-6;
         gm21 = 6.0 * 0.2203e-6;
