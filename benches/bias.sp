@@ -1,12 +1,12 @@
 * godtsc bias: vcm, the tail unit's current and the bias supply current
 vdd vdd 0 {vdd}
 
-* imaster as the DAC sinks it at the default code, 1 uA PTAT, and icm, 3/48 of it
+* imaster as the DAC sinks it at the default code, 1 uA PTAT, and icm, a sixteenth of it
 vdd_bias vdd_bias 0 {vdd}
 vmeter imaster sink 0
 bimaster sink 0 i={1e-6*(temper+273.15)/300.15}
 vmeter_cm icm sink_cm 0
-bicm sink_cm 0 i={3/48*1e-6*(temper+273.15)/300.15}
+bicm sink_cm 0 i={1e-6/16*(temper+273.15)/300.15}
 xbias imaster icm vbn vcm vdd_bias 0 tsc_bias
 
 * one tsc_gm finger at rest, inputs and output at vcm, on a supply of its own

@@ -1,5 +1,5 @@
 * godtsc trim DAC: imaster at every code into the tsc_bias master diode, and vcm at each code
-.param code=13
+.param code=15
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -45,21 +45,35 @@ while k < 32
   op
   let current[k] = i(vmeter_master)
   let common[k] = v(vcm)
-  if k = 13
+  if k = 15
     let reference = i(vmeter_ref)
   end
   let k = k + 1
 end
 
-* worst DNL against the end-point LSB, and monotonicity
-let lsb = (current[31] - current[0])/31
+* DNL in the log domain
+* The ideal step of code k is ln(r(k+1)/r(k)) with r = (78 + k)/(109 - k). The LSB of step k is
+* that ideal step scaled by the measured over the ideal ln span (an end-point fit in ln imaster),
+* and the DNL is the measured ln step over it, less 1.
+let ideal = vector(32)
+let k = 0
+while k < 32
+  let ideal[k] = ln((78 + k)/(109 - k))
+  let k = k + 1
+end
+let scale = ln(current[31]/current[0])/(ideal[31] - ideal[0])
 let dnl_max = 0
+let step_max = 0
 let monotonic = 1
 let k = 0
 while k < 31
-  let dnl = abs((current[k+1] - current[k])/lsb - 1)
+  let dnl = abs(ln(current[k+1]/current[k])/(scale*(ideal[k+1] - ideal[k])) - 1)
   if dnl > dnl_max
     let dnl_max = dnl
+  end
+  let step = 100*(current[k+1]/current[k] - 1)
+  if step > step_max
+    let step_max = step
   end
   if current[k+1] <= current[k]
     let monotonic = 0
@@ -68,11 +82,12 @@ while k < 31
 end
 
 let span = current[31]/current[0]
-let default_ratio = current[13]/reference
-let imaster_default_ua = 1e6*current[13]
+let default_ratio = current[15]/reference
+let imaster_default_ua = 1e6*current[15]
 let imaster_code0_ua = 1e6*current[0]
 let imaster_code31_ua = 1e6*current[31]
 echo "dac_dnl_max_lsb = $&dnl_max"
+echo "dac_step_max_pct = $&step_max"
 echo "dac_span = $&span"
 echo "dac_default_ratio = $&default_ratio"
 echo "dac_monotonic = $&monotonic"

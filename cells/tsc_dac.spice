@@ -1,38 +1,78 @@
-* tsc_dac: trim DAC, imaster = (34 + code)/48 * iref, and icm = 3/48 * iref for the common mode
-* Multi-finger junctions follow the kit's convention (0.29 um diffusions, shared between fingers).
+* tsc_dac: ratio trim DAC, imaster = iref * (78 + code)/(78 + 31 - code), and icm = iref/16 ahead of the trim
 .subckt tsc_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd vss
 
-* A unit is eight 0.42/16 fingers at 2.5 nA each, 1.0% sigma a unit in the kit's mismatch model.
-* Narrow fingers keep the current within 1% from 0.5 V to 0.9 V of drain, and eight of them
-* halve the kit's width-dependent corner shift of threshold between the 1-unit and 48-unit devices.
-* L is 16 um because the kit's nfet_01v8 of 0.42/20 fails to converge at ss with no drain voltage.
-* Each branch has a series switch of one 0.42/0.5 finger a unit, so that the drops match.
+* Every kit device is written finger by finger (m = mult = fingers, junctions of one finger), so it
+* reads the corner shift and mismatch of its drawn finger.
+* Every nfet_01v8 unit is a 4/20 finger in weak inversion under an nfet_01v8_lvt 4/1 cascode finger
+* whose gate shares the unit's gate. The kit's nfet_01v8 wider than 0.55 um carries 3% more current
+* at 0.8 V of drain than at 0.5 V even at L = 20, so each unit needs its drain pinned at the gate
+* voltage less the cascode's Vgs, the same on both sides of every mirror.
 
-* input diode, 48 units
-xsw_ref iref vdd ref vss sky130_fd_pr__nfet_01v8 l=0.5 w=20.16 nf=48 ad=2.923 as=3.045 pd=34.08 ps=35.5
-xm_ref ref iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=161.28 nf=384 ad=23.39 as=23.51 pd=272.64 ps=274.06
+* reference diode and copies
+* 32 units carry iref. The copies' errors move every tail together, so they are held near 0.35%.
+xref_c iref iref ref_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref ref_s iref vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm_c icm iref cm_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm cm_s iref vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of iref, turned up 1:4 by the PMOS pair to save supply current
+xfeed_c feed iref feed_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed feed_s iref vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fixed branch, 34 units
-* 34 rather than 38 widens the span to 1.91 so that both end corners keep twice the mismatch sigma
-* of the centre inside it with the drawn core, at the price of a 2.9% step at code 0.
-xsw_fix imaster vdd fix vss sky130_fd_pr__nfet_01v8 l=0.5 w=14.28 nf=34 ad=2.071 as=2.192 pd=24.14 ps=25.56
-xm_fix fix iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=114.24 nf=272 ad=16.56 as=16.69 pd=193.12 ps=194.54
+* PMOS copy into the ratio input
+* 4/20 at 16 nA, 1.1% a finger; 16 and 64 fingers give 0.3% on the copy
+xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed_copy ratio feed vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=4 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* common-mode branch, 3 units
-* Taken ahead of the trim, so vcm stays put while the code moves every tail.
-xsw_cm icm vdd cm vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-xm_cm cm iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=10.08 nf=24 ad=1.462 as=1.584 pd=17.04 ps=18.46
+* bit complements
+* static, so minimum devices at L = 0.5 for low leakage at ff, 70 C
+xinv_p0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* binary branches, 1 to 16 units
-xsw_0 imaster trim0 b0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_0 b0 iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
-xsw_1 imaster trim1 b1 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-xm_1 b1 iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=6.72 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-xsw_2 imaster trim2 b2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.68 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
-xm_2 b2 iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=13.44 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
-xsw_3 imaster trim3 b3 vss sky130_fd_pr__nfet_01v8 l=0.5 w=3.36 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
-xm_3 b3 iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=26.88 nf=64 ad=3.898 as=4.019 pd=45.44 ps=46.86
-xsw_4 imaster trim4 b4 vss sky130_fd_pr__nfet_01v8 l=0.5 w=6.72 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-xm_4 b4 iref vss vss sky130_fd_pr__nfet_01v8 l=16 w=53.76 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+* ratio DAC
+* One 4/20 finger a unit, 0.9% sigma at 10 nA in the kit's mismatch model. Eight 0.42/16 fingers
+* would read 1.6%, because the kit scales a narrow finger's mismatch by its corner factor too.
+
+* fixed groups, 78 units each
+* Equal groups centre the range on the finger-true cells. 77 on the output against 79 on the diode
+* sat 2.2% lower and left ss_cold 1.9% over 1 kHz at code 31.
+xout_c imaster ratio out_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=78 mult=78 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout out_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=78 mult=78 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_c ratio ratio in_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=78 mult=78 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin in_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=78 mult=78 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* binary groups, on the output when the bit is 1 and on the diode when it is 0
+* A 0.42/0.5 switch finger a unit sits above the cascode, which keeps its drop off the unit.
+xm_0 g0_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_0 g0 ratio g0_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_out0 imaster trim0 g0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_in0 ratio trim0_b g0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xm_1 g1_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_1 g1 ratio g1_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_out1 imaster trim1 g1 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_in1 ratio trim1_b g1 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xm_2 g2_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_2 g2 ratio g2_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_out2 imaster trim2 g2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_in2 ratio trim2_b g2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xm_3 g3_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_3 g3 ratio g3_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_out3 imaster trim3 g3 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_in3 ratio trim3_b g3 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xm_4 g4_s ratio vss vss sky130_fd_pr__nfet_01v8 l=20 w=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_4 g4 ratio g4_s vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_out4 imaster trim4 g4 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_in4 ratio trim4_b g4 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends tsc_dac

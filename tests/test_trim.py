@@ -6,8 +6,8 @@ from godtsc.trim import DEFAULT_CODE, HIGHEST_CODE, LOWEST_CODE, MOST_RUNS, code
 
 
 def power_plant(f0, slope=0.67):
-    """fc = f0 * ((77 + code)/(79 + 31 - code))^slope, the ratio DAC's law."""
-    return lambda code: f0 * ((77 + code) / (110 - code)) ** slope
+    """fc = f0 * ((78 + code)/(78 + 31 - code))^slope, the ratio DAC's law."""
+    return lambda code: f0 * ((78 + code) / (109 - code)) ** slope
 
 
 def table_plant(centres):
@@ -28,9 +28,9 @@ def check_bounds(found):
 # the DAC's law
 
 def test_ratio_at_the_ends_and_default():
-    assert ratio(0) == pytest.approx(77 / 110)
-    assert ratio(31) == pytest.approx(108 / 79)
-    assert ratio(DEFAULT_CODE) == pytest.approx(92 / 95)
+    assert ratio(0) == pytest.approx(78 / 109)
+    assert ratio(31) == pytest.approx(109 / 78)
+    assert ratio(DEFAULT_CODE) == pytest.approx(93 / 94)
 
 
 @pytest.mark.parametrize("code", [0, 7, 15, 31])
@@ -40,7 +40,7 @@ def test_code_for_inverts_ratio(code):
 
 # plants near both ends and in the middle, on either side of the target
 
-@pytest.mark.parametrize("f0, code", [(815.0, 31), (857.0, 27), (1000.0, 16), (1190.0, 4), (1262.0, 0)])
+@pytest.mark.parametrize("f0, code", [(803.0, 31), (857.0, 26), (1000.0, 15), (1190.0, 3), (1243.5, 0)])
 def test_search_finds_code(f0, code):
     plant = power_plant(f0)
     found = search(plant)
@@ -66,8 +66,8 @@ def test_secant_learns_slope(f0):
 # the nearer of a bracketing pair, with each one nearer in turn
 
 @pytest.mark.parametrize("f0, slope, visited, kept", [
-    (958.5, 0.5, [20, 21], 20), (944.0, 0.6, [20, 21], 21),
-    (953.0, 0.5, [21, 20], 21), (935.0, 0.8, [21, 20], 20)])
+    (950.0, 0.5, [20, 21], 20), (934.5, 0.6, [20, 21], 21),
+    (945.0, 0.5, [21, 20], 21), (922.0, 0.8, [21, 20], 20)])
 def test_keeps_nearer_code(f0, slope, visited, kept):
     plant = power_plant(f0, slope)
     found = search(plant)
@@ -80,7 +80,7 @@ def test_keeps_nearer_code(f0, slope, visited, kept):
 
 # plants that cannot reach the target
 
-@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -13.69), (1500.0, 0, 18.12)])
+@pytest.mark.parametrize("f0, code, error_pct", [(700.0, 31, -12.41), (1500.0, 0, 19.87)])
 def test_unreachable_target_reported(f0, code, error_pct):
     found = search(power_plant(f0))
     check_bounds(found)
