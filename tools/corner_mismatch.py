@@ -8,8 +8,11 @@ import sys
 
 from outside import ROOT, configuration, describe_commit, simulate
 
+sys.path.insert(0, str(ROOT))
+from godtsc.trim import DEFAULT_CODE  # noqa: E402
+
 CORNERS = ("ss_cold", "ff_hot")
-FIGURES = ("trim_code", "fc_error_pct", "q", "centre_gain_db", "fc_untrimmed_error_pct")
+FIGURES = ("trim_code", "fc_error_pct", "q", "centre_gain_db", "fc_untrimmed_error_pct", "bracket_step_pct")
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 ROW = f"""
 [[spec]]
@@ -43,27 +46,34 @@ def verdict(figures):
         return "failed: no figures"
     missed = [name for name, bad in (("fc", abs(figures["fc_error_pct"]) > 1.0),
                                      ("Q", not 1.8 <= figures["q"] <= 2.2),
-                                     ("gain", abs(figures["centre_gain_db"]) > 1.0)) if bad]
+                                     ("gain", abs(figures["centre_gain_db"]) > 1.0),
+                                     ("step", figures["bracket_step_pct"] > 1.5)) if bad]
     return "missed: " + ", ".join(missed) if missed else "met"
 
 
 def table(results, title, run):
     lines = [f"## {title}", "", run, "",
-             "| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code {DEFAULT_CODE} (%) | "
+             "Bracketing step (%) | Result |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         samples = results.get(corner, {})
         for sample in sorted(samples):
             figures = samples[sample]
             if set(FIGURES) - set(figures):
-                lines.append(f"| {corner} | {sample} | | | | | | {verdict(figures)} |")
+                lines.append(f"| {corner} | {sample} | | | | | | | {verdict(figures)} |")
                 continue
             lines.append(f"| {corner} | {sample} | {figures['trim_code']:.0f} | {figures['fc_error_pct']:+.3f} | "
                          f"{figures['q']:.3f} | {figures['centre_gain_db']:+.3f} | "
-                         f"{figures['fc_untrimmed_error_pct']:+.3f} | {verdict(figures)} |")
+                         f"{figures['fc_untrimmed_error_pct']:+.3f} | {figures['bracket_step_pct']:.3f} | "
+                         f"{verdict(figures)} |")
         spread = [figures["fc_untrimmed_error_pct"] for figures in samples.values() if "fc_untrimmed_error_pct" in figures]
         if len(spread) > 1:
-            lines.append(f"| {corner} | sigma of fc at code 13 | | | | | {statistics.stdev(spread):.3f} | |")
+            lines.append(f"| {corner} | sigma of fc at code {DEFAULT_CODE} | | | | | {statistics.stdev(spread):.3f} | | |")
+        trimmed = [figures["fc_error_pct"] for figures in samples.values() if "fc_error_pct" in figures]
+        if trimmed:
+            worst = max(trimmed, key=abs)
+            lines.append(f"| {corner} | worst fc after trim | | {worst:+.3f} | | | | | |")
     return "\n".join(lines) + "\n"
 
 
