@@ -159,7 +159,7 @@ every failure is on the pending list.
 | vcm | output | common-mode level for the signal source (about 0.95 V) |
 | iref | input | 1 µA PTAT reference current, sunk by the macro |
 | phi1, phi2 | input | non-overlapping clock, 25 kHz, phase 1 high for 2 µs |
-| trim4 .. trim0 | input | static trim code, default 13 (01101) |
+| trim4 .. trim0 | input | static trim code, default 15 (01111) |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 | Cell | Contents |
@@ -171,8 +171,8 @@ every failure is on the pending list.
 | tsc_int2 | gm_c (6), the dump load (6), Cint, the hold buffer, switch and Chold |
 | tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
 | tsc_sh | track buffer, phase-1 switch, 1 pF hold capacitor and an output buffer that drives `out` for the whole period |
-| tsc_dac | 48-unit NMOS diode, 34 fixed units and binary units 1 to 16 for imaster, and 3 units for icm ahead of the trim |
-| tsc_bias | PMOS master diode and vbn copy (2/16 fingers), the vbn diode as a two-device stack, vcm from an NMOS diode stack beside a PMOS diode, fed 1:2 from icm |
+| tsc_dac | ratio DAC: a fixed 32-unit NMOS diode that takes iref and gives icm and, through a PMOS copy, the ratio input; 78 fixed units on the output, 78 on the input diode and binary groups of 1 to 16 units steered between them by the trim bits and their complements |
+| tsc_bias | PMOS master diode and vbn copy (2/16 fingers, 55 and 13), the vbn diode as a stack of two halves of ten tail units, vcm from an NMOS diode stack beside a PMOS diode, fed 1:2 from icm |
 | tsc_clk | inverters that make p1, p1b, p2 and p2b |
 | tsc_biquad | the top level |
 
@@ -194,9 +194,20 @@ The circuit departs from the first plan in the following places:
 - vcm comes from an NMOS diode stack in parallel with a PMOS diode, whose temperature drifts cancel,
   because a single stack spread 0.11 to 0.16 V over the corners. Its current is icm, a share of iref
   taken ahead of the trim, so vcm does not move with the code (0.93 to 0.98 V everywhere).
-- The DAC sets imaster = (34 + code)/48 · iref, a span of 1.91, so that both end corners keep twice
-  the mismatch sigma of the centre inside the range with the drawn core. The step at code 0 is 2.9%
-  of the current. The master mirror and the vbn diode have four times their first area.
+- The DAC is a ratio DAC, imaster = iref · (78 + code)/(78 + 31 − code). Each binary group sits on
+  the output when its bit is 1 and joins the input diode when it is 0, so the relative step is
+  nearly the same at every code (2.22% of the current, about 1.4% of fc) and the span is 1.95. A
+  linear DAC's step is largest at code 0, where the fast corner trims, and half of it took 0.98% of
+  the 1%. Each unit is one 4/20 finger under a low-threshold cascode finger, because the kit's wide
+  nfet_01v8 carries 3% more current for 0.3 V more drain. The plan's 77 and 79 fixed units left the
+  slow end 1.93% short of the 2.2% margin on the finger-true cells, so both groups are 78
+  (doc/notes/ratio-dac-centre.md). The master mirror and the vbn diode have four times their first
+  area.
+- Every multi-finger kit device is written finger-true, as one instance of the finger's width with
+  m = mult = N and one finger's junctions. The kit scales a corner's threshold shift, and for
+  nfet_01v8 the mismatch too, by the instance width, so a device written as one instance of the
+  total width reads the corners closer together than its drawn fingers do
+  (doc/notes/finger-true-netlists.md, `make fingers`).
 
 The drawn tsc_int1 (layout/tsc_int1.py, `make layout`) places gm_a (4 fingers) and gm_b (5) in one
 common-centroid row (B A B A B A B A B) with each finger's two pair sides interleaved, and the nine
@@ -213,15 +224,20 @@ Trim is taken at 27 °C and 1.8 V. A 10 mV step is applied, the held output is s
 in phase 2, and a second-order difference equation with a free numerator is fitted to 64 samples
 (the output offset comes from the samples before the step). The fit starts from least squares on
 the equation error and is refined on the output error, so noise on the samples does not bias it.
-A trim reading on silicon should average 16 repeated steps: on a synthesized record of the
-reference H(z) with 150 µV rms of white noise a sample (the summing stage's estimated in-band noise
-spread over the Nyquist band), the fit then reads fc with an rms error of 0.18% over 200 readings,
-where the equation-error fit alone on single records reads 22% high (fit_noise bench, from the
-synthesized record, not the circuit; `signoff sim signoff/godtsc.toml fit_noise --corner tt`).
 fc, Q and the centre gain are read from the fitted H(z). The code search is a secant on ln fc
-against ln(34 + code), clamped to 0 to 31, and stops when two adjacent codes bracket 1 kHz. A code
+against the log of the DAC's ratio, (78 + code)/(78 + 31 − code), from the default code 15,
+clamped to 0 to 31, and stops when two adjacent codes bracket 1 kHz, keeping the nearer. A code
 that ends more than 1% off is reported as it is. The package is godtsc/ (fit, trim, spectrum and
 spice modules).
+
+On silicon each code's reading averages 640 steps of a 10 mV square wave that changes level once
+every 72 periods, 1.84 s a code (godtsc/trim.py, read_code). The step is the largest whose fc stays
+within 0.05% of a 5 mV step's at ss_cold and code 31, where the pairs compress most
+(doc/trim_step.md, `make trim-step`). The number of steps is set by the circuit's own noise: the
+fit_noise bench draws every source of the noise bench's ff_hot estimate at its own injection point,
+carries it to the output through the per-period model, and reads fc within 0.1% rms over 1000
+seeded readings (a synthesized record, no circuit). The transistor benches take one step a code,
+because ngspice's devices make no noise in a transient.
 
 ## Verification
 
@@ -236,24 +252,25 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| function | deck | 10 mV tones at 250 Hz, 1 kHz and 4 kHz at code 13, 100 periods to settle, 200 held samples each |
-| current | deck | supply current averaged over five periods |
+| function | deck | three 10 mV tones at 250 Hz, 1 kHz and 4 kHz together at code 15, 100 periods to settle, 200 held samples |
+| current | deck | supply current averaged over five periods, at code 15 and at code 31 |
 | stability | deck | loop gain of every buffer with its real loads, switch open and closed, and of both dump loops opened inside tsc_dump |
 | range | command | fc at codes 0 and 31 at 27 °C and 1.8 V |
 | noise | command | .noise of the blocks, folded as sampled data and carried to the output, 500 Hz to 2 kHz (an estimate; tsc_int1 as schematic) |
-| trim | command | trim search at 27 °C and 1.8 V, then a step fit with the code held at the run's supply and temperature |
+| trim | command | trim search at 27 °C and 1.8 V, then a step fit with the code held at the run's supply and temperature; also the fc step between the two codes about 1 kHz and the supply current at the trimmed code |
 | thd | command | trim search, then a 20 mV tone at 1 kHz, 100 periods before 250 held samples |
 | charge | command | step per phase 1 and leak a period of tsc_int1, drawn against schematic |
-| dac, switch | deck | DAC span, DNL, monotonicity and vcm over every code; switch on-conductance over vcm ± 150 mV and off-leakage |
+| dac, switch | deck | DAC span, largest step, DNL against the ratio law, monotonicity and vcm over every code; switch on-conductance over vcm ± 150 mV and off-leakage |
 | sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
-| fit_noise | command | the trim fit on 200 synthesized step readings, each 16 steps averaged with 150 µV rms of white noise a sample; no circuit, so no corner |
+| fit_noise | command | the production trim reading on 1000 synthesized trains of 640 steps, with noise drawn at the noise bench's ff_hot levels through the per-period model; no circuit, so no corner |
 | sum | deck | summing-stage gains and time constant |
-| model | command | block benches at the run's corner, the real-number model with their parameters, and the transistor biquad on the same step at code 13 |
+| model | command | block benches at the run's corner, the real-number model with their parameters, and the transistor biquad on the same step at code 15 |
 | ladder | command | the fourth-order ladder at phase-1 widths of 6, 8 and 10 master cycles from pulse sources, fitted from a seeded random drive |
 | ladder_cosim, ladder_cosim_default | command | the same with the phases from tsc_phase_gen in d_cosim (Icarus), at tt, at 6 and 10 cycles and at 8 |
 | logic | command | the phase generator's self-checking testbench around the model (Verilator) and its reset test (Icarus); no corner |
 | flow | command | the phase generator through the stock OpenROAD flow, timed at the slow and fast libraries; no corner |
-| gm_dc, bias, sh, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
+| gm_dc | deck | a finger's gm, gm/gds and headroom, and the gm of 4 fingers over four times one (row finger_scaling) |
+| bias, sh, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
 the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the

@@ -15,3 +15,5 @@ tools/merge_fingers.py (`make extracted`) writes the extraction again with each 
 Two effects of the merge are known:
 - At the end corners the merged netlist reads the range margins about 0.6% wider, because the kit's corner shift of the threshold depends on each instance's width (see the note on finger scaling at the process corners).
 - The first version summed each finger's drain junction on the merged drain, even for a finger that shares its diffusions the other way round. That misplaced 1.2 µm² of junction on the hold buffer's tail and 0.15 µm² on the steering node of gm_a's mirror. Each junction is now summed on the terminal whose net it is on.
+
+The merged netlist is now finger-true, one instance of the finger's width with m = mult = N for each set of parallel fingers, so it reads the corners as the fingers do and the 0.6% difference is gone (doc/notes/finger-true-netlists.md).
