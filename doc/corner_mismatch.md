@@ -1,10 +1,46 @@
 # Trim at the corners on mismatch samples
 
-The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with the schematic tsc_int1 and `make corner-mismatch-drawn` with the drawn and extracted one. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2 or the centre gain leaves +/-1 dB.
+The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with the schematic tsc_int1 and `make corner-mismatch-drawn` with the drawn and extracted one. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2, the centre gain leaves +/-1 dB or the fc step between the two codes about 1 kHz exceeds 1.5%. A sample that misses stays in its table.
+
 
 ## With the drawn and extracted tsc_int1
 
-`make corner-mismatch-drawn` on commit 0feca2b: the trim bench on 10 mismatch samples at each corner, tsc_int1 drawn and extracted, with its fingers merged.
+`make corner-mismatch-drawn` on commit ef932f8: the trim bench on 10 mismatch samples at each corner, tsc_int1 drawn and extracted, with its fingers merged.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 15 (%) | Bracketing step (%) | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 29 | -0.522 | 1.966 | -0.342 | -17.063 | 1.309 | met |
+| ss_cold | 2 | 28 | -0.287 | 1.977 | -0.231 | -15.648 | 1.291 | met |
+| ss_cold | 3 | 28 | -0.398 | 2.029 | -0.274 | -15.656 | 1.282 | met |
+| ss_cold | 4 | 29 | +0.554 | 2.011 | +0.107 | -15.979 | 1.276 | met |
+| ss_cold | 5 | 29 | -0.488 | 1.941 | -0.146 | -16.931 | 1.297 | met |
+| ss_cold | 6 | 29 | -0.099 | 1.956 | -0.503 | -16.564 | 1.300 | met |
+| ss_cold | 7 | 29 | +0.111 | 1.991 | -0.172 | -16.404 | 1.285 | met |
+| ss_cold | 8 | 29 | +0.626 | 2.003 | +0.136 | -15.984 | 1.276 | met |
+| ss_cold | 9 | 29 | -0.139 | 1.972 | -0.526 | -16.630 | 1.290 | met |
+| ss_cold | 10 | 28 | -0.421 | 2.006 | -0.134 | -15.691 | 1.293 | met |
+| ss_cold | sigma of fc at code 15 | | | | | 0.534 | | |
+| ss_cold | worst fc after trim | | +0.626 | | | | | |
+| ff_hot | 1 | 4 | +0.414 | 1.989 | -0.192 | +16.998 | 1.394 | met |
+| ff_hot | 2 | 2 | -0.589 | 1.984 | -0.150 | +19.024 | 1.442 | met |
+| ff_hot | 3 | 2 | -0.511 | 2.033 | -0.148 | +18.984 | 1.432 | met |
+| ff_hot | 4 | 3 | +0.408 | 2.018 | +0.124 | +18.521 | 1.429 | met |
+| ff_hot | 5 | 4 | +0.580 | 1.967 | +0.012 | +17.170 | 1.441 | met |
+| ff_hot | 6 | 3 | -0.318 | 1.970 | -0.376 | +17.693 | 1.406 | met |
+| ff_hot | 7 | 3 | -0.128 | 2.000 | -0.086 | +17.921 | 1.385 | met |
+| ff_hot | 8 | 3 | +0.353 | 2.012 | +0.231 | +18.503 | 1.421 | met |
+| ff_hot | 9 | 3 | -0.403 | 1.985 | -0.392 | +17.604 | 1.425 | met |
+| ff_hot | 10 | 2 | -0.654 | 2.012 | -0.018 | +18.949 | 1.441 | met |
+| ff_hot | sigma of fc at code 15 | | | | | 0.761 | | |
+| ff_hot | worst fc after trim | | -0.654 | | | | | |
+
+The ratio DAC (imaster = iref (78 + code)/(78 + 31 - code)) and the finger-true cells are in this run. Every one of the 20 samples trims within 1%, the worst at -0.654% (ff_hot, sample 10), and the largest bracketing step is 1.442%, so half a step stays under 0.75%.
+
+The untrimmed centre spreads with a sigma of 0.534% at ss_cold and 0.761% at ff_hot. Twice the larger is 1.52%, under the 2.2% that the rows trim_range_low and trim_range_high hold, so those rows keep 2.2%.
+
+## With the drawn tsc_int1 and the linear DAC
+
+`make corner-mismatch-drawn` on commit 0feca2b, before the ratio DAC and the finger-true cells (imaster = iref (34 + code)/48, code 13 the default): the trim bench on 10 mismatch samples at each corner, tsc_int1 drawn and extracted, with its fingers merged.
 
 | Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +69,7 @@ The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim 
 
 ## With the schematic tsc_int1
 
-`make corner-mismatch` on commit 0feca2b: the trim bench on 10 mismatch samples at each corner, tsc_int1 as its schematic.
+`make corner-mismatch` on commit 0feca2b, before the ratio DAC and the finger-true cells (imaster = iref (34 + code)/48, code 13 the default): the trim bench on 10 mismatch samples at each corner, tsc_int1 as its schematic.
 
 | Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 13 (%) | Result |
 |---|---|---|---|---|---|---|---|
