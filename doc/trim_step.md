@@ -3,13 +3,13 @@
 
 The trim reading fits the held response to a small step at the input, and a larger step would raise the signal over the circuit's noise. The input pairs compress, though, and a compressed step response reads fc low. The step is therefore held to the largest size whose fc stays within 0.05% of a 5 mV step's at the slowest corner and the highest code, where the pairs have the least headroom. Each size below is one transient run of the whole biquad at ss_cold (ss, high R and C) and code 31, taken at 27 C and 1.8 V as trim is, with 8 held samples before the step and 64 after it, fitted by godtsc/fit.py (fit_step). The transient carries no device noise, so the fits differ by compression alone.
 
-tools/trim_step.py (`make trim-step`) on commit 4e3b375 with uncommitted changes to cells/tsc_bias.spice, cells/tsc_buf.spice, cells/tsc_dac.spice, cells/tsc_dump.spice, cells/tsc_gm.spice, cells/tsc_sum.spice, godtsc/spice.py, godtsc/trim.py, tools/trim_step.py: tsc_int1 drawn and extracted with its fingers merged (build/extracted/tsc_int1_merged.spice, sha256 5d9ebfb51680), every other block schematic.
+tools/trim_step.py (`make trim-step`) on commit 84d1d04: tsc_int1 drawn and extracted with its fingers merged (build/extracted/tsc_int1_merged.spice, sha256 2a2cd5c18623), every other block schematic.
 
 | Step (mV) | fc (Hz) | fc against 5 mV (%) | Q | Centre gain (dB) | Fit residual (uV rms) | Within 0.05% |
 |---|---|---|---|---|---|---|
-| 5 | 1029.924 | +0.0000 | 2.0247 | +0.0007 | 0.29 | yes |
-| 10 | 1029.849 | -0.0073 | 2.0260 | +0.0015 | 0.48 | yes |
-| 20 | 1029.243 | -0.0662 | 2.0304 | +0.0113 | 1.33 | no |
-| 40 | 1026.154 | -0.3661 | 2.0463 | +0.0463 | 10.22 | no |
+| 5 | 1032.826 | +0.0000 | 2.0247 | +0.0095 | 0.31 | yes |
+| 10 | 1032.757 | -0.0067 | 2.0260 | +0.0097 | 0.51 | yes |
+| 20 | 1032.160 | -0.0645 | 2.0303 | +0.0192 | 1.26 | no |
+| 40 | 1029.097 | -0.3611 | 2.0461 | +0.0536 | 10.06 | no |
 
 The chosen step is 10 mV. The trim reading's step (STEP_V in godtsc/trim.py, 10 mV) must not exceed it.
