@@ -13,7 +13,9 @@ LOWEST_CODE = 0
 HIGHEST_CODE = 31
 OUTPUT_UNITS = 78
 DIODE_UNITS = 78
-START_SLOPE = 0.67
+# ln fc grows with ln imaster at 0.60 (ss_cold) to 0.66 (tt) on the trim bench, and a first
+# guess from the low side keeps the first secant step at ss_cold from falling a code short.
+START_SLOPE = 0.62
 MOST_RUNS = 6
 TOLERANCE_PCT = 1.0
 

@@ -66,8 +66,8 @@ def test_secant_learns_slope(f0):
 # the nearer of a bracketing pair, with each one nearer in turn
 
 @pytest.mark.parametrize("f0, slope, visited, kept", [
-    (950.0, 0.5, [20, 21], 20), (934.5, 0.6, [20, 21], 21),
-    (945.0, 0.5, [21, 20], 21), (922.0, 0.8, [21, 20], 20)])
+    (950.0, 0.5, [20, 21], 20), (943.5, 0.5, [20, 21], 21),
+    (932.0, 0.6, [21, 20], 21), (925.5, 0.8, [21, 20], 20)])
 def test_keeps_nearer_code(f0, slope, visited, kept):
     plant = power_plant(f0, slope)
     found = search(plant)
