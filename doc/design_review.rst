@@ -255,8 +255,8 @@ a per-period model of the ladder found P1 to P5.
        trims. At ff_hot codes 0, 1 and 2 read 974.9, 993.99 and 1012.38 Hz, steps of 1.96% and
        1.85% in fc, so half a step takes 0.98% of the 1% and about 3% of fast parts trim outside it.
      - serious
-     - tsc_dac is a ratio DAC, imaster = iref·(A + code)/(B + 31 − code), whose relative step is
-       nearly the same at every code.
+     - tsc_dac is a ratio DAC, imaster = iref·(78 + code)/(78 + 31 − code), whose relative step is
+       2.22% of the current at every code, about 1.3% to 1.45% in fc.
      - the DAC bench's largest current step (row ``dac_step``); the trim bench's fc step between
        the two codes that bracket 1 kHz (rows ``trim_bracket_step`` and
        ``trim_bracket_step_mismatch``); ``make corner-mismatch-drawn``.
@@ -300,7 +300,11 @@ a per-period model of the ladder found P1 to P5.
      - A ratio DAC with A = B = 78 shifts the range up and leaves ff_hot at code 0 only 1.8 to 1.9%
        under 1 kHz.
      - serious
-     - A = 77 and B = 79.
+     - The plan took A = 77 and B = 79. On the finger-true cells the range bench then read ss_cold
+       only 1.93% over 1 kHz at code 31, under the 2.2% row, while ff_hot kept 5.15% under it at
+       code 0, because the finger-true corners moved the fast end down by about 1.4% in fc. The DAC
+       has A = B = 78 (doc/notes/ratio-dac-centre.md), which reads 3.72% at ff_hot and 3.28% at
+       ss_cold.
      - the rows ``trim_range_low`` and ``trim_range_high``; ``dac_span``.
    * - P2
      - The ladder's LDI phases were split by integrator index, which keeps a two-delay loop between

@@ -47,7 +47,7 @@ current and the shape stays put.
 | vcm | output | common-mode level for the signal source, 0.93 to 0.98 V |
 | iref | input | 1 µA PTAT reference current, sunk by the macro |
 | phi1, phi2 | input | non-overlapping clock, 25 kHz, phase 1 high for 2 µs, phase 2 from 3 to 39 µs |
-| trim4 .. trim0 | input | static trim code, default 13 (01101) |
+| trim4 .. trim0 | input | static trim code, default 15 (01111) |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 ## Operating conditions
@@ -111,26 +111,25 @@ From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 The centre frequency before trim spreads from about -15% to +20% over the process corners, mostly
 from the MIM capacitance (±11.5%) and the pair's gm. Trim is taken once at 27 °C and 1.8 V:
 
-1. Apply the default code 13 and, at the input, a 10 mV square wave that changes level in phase 2
+1. Apply the default code 15 and, at the input, a 10 mV square wave that changes level in phase 2
    once every 72 periods, rising first.
 2. Sample `out` once a period in phase 2. Each edge gives a record of 8 samples before it and 64
    after it, and one reading takes 640 records, which is 1.84 s a code at the 25 kHz clock.
 3. Turn each falling record over, average the 640 records, and fit y[n] + a1·y[n−1] + a0·y[n−2] =
    b2·x[n] + b1·x[n−1] + b0·x[n−2] to the average by output error, with the offset and the initial
    state free. Read fc from the fitted H(z).
-4. Move the code by a secant on ln fc against ln(34 + code), clamped to 0 to 31, and stop once two
-   adjacent codes bracket 1 kHz. Keep the nearer one.
+4. Move the code by a secant on ln fc against the log of the DAC's ratio, (78 + code)/(78 + 31 − code),
+   clamped to 0 to 31, and stop once two adjacent codes bracket 1 kHz. Keep the nearer one.
 
 Steps 1 to 3 are read_code in godtsc/trim.py. A reading is refused when a record is missing, is not
 finite, or carries less than a quarter or more than 1.75 times the averaged response, which is what a
 lost or reversed step gives.
 
 The step is kept small because the input pairs compress, and a compressed step reads fc low. At
-ss_cold and code 31, where the pairs have the least headroom, a 10 mV step reads fc 0.007% under a
-5 mV step, a 20 mV step 0.066% under and a 40 mV step 0.37% under, against at most 0.05%. These
+ss_cold and code 31, where the pairs have the least headroom, a 10 mV step reads fc 0.0067% under a
+5 mV step, a 20 mV step 0.065% under and a 40 mV step 0.36% under, against at most 0.05%. These
 are one transient run a step at 27 °C and 1.8 V with the extracted tsc_int1 (doc/trim_step.md,
-`make trim-step` on commit 4e3b375 while the other cells were being changed, so the record is to be
-made again on the final circuit).
+`make trim-step` on commit 84d1d04).
 
 The number of steps is set by the circuit's own noise. At ff_hot, the noisiest corner, the noise
 bench estimates 149.9 µV in 500 Hz to 2 kHz (`signoff sim signoff/godtsc.toml noise --corner ff_hot`
@@ -143,8 +142,10 @@ and 0.29% at worst (fit_noise bench on the per-period model, no circuit, `signof
 signoff/godtsc.toml fit_noise`). Each part is drawn white at its in-band level, so flicker noise
 below 500 Hz is not in these figures.
 
-The search is godtsc/trim.py, and it needs two to four readings. The DAC sets imaster = (34 + code)/48 ·
-iref, so one code moves fc by about 1.3% near code 0 and 0.9% near code 31.
+The search is godtsc/trim.py, and it needs two to four readings. The DAC sets imaster = iref ·
+(78 + code)/(78 + 31 − code), whose relative step is 2.22% of the current at every code, so one code
+moves fc by 1.3% to 1.45% and half a step stays under 0.75%. A reading of 1.84 s a code and a search
+of up to four codes take under 8 s a part.
 
 The trim bench runs this search at every corner and mismatch sample of the sign-off run, with one
 step a code and no averaging. ngspice's devices make no noise in a transient, so a single record reads
@@ -177,8 +178,8 @@ At ss_cold and code 31, where the input pairs have the least headroom, THD at 1 
 -40 dBc at 79 mV peak on the transistors (the THD sweep record, `make thd-sweep`). At the other corners
 the range is wider.
 
-The output offset is not trimmed. It is the mean of the held output, less vcm, over the 8 periods
-before the trim step at code 13, 27 °C and 1.8 V.
+The output offset is not trimmed. It is the settled offset that the step fit finds in the held
+output, less vcm, at the default code 15, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
 From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
@@ -270,7 +271,7 @@ two peaks of +1.04 dB, and a selectivity of 36.6 dB. It has the same pins as god
 8.35 µA at tt. Its phase-1 width tunes it, and its centre moves slightly faster than τ because
 each resonator loop carries a full period of delay (1.73 times the centre for 1.67 times τ at tt).
 
-The ladder is specified for phase-1 widths of 6 to 10 master cycles (1.5 to 2.5 µs) at code 13.
+The ladder is specified for phase-1 widths of 6 to 10 master cycles (1.5 to 2.5 µs) at the default code 15.
 Its shape follows the product of τ and gm, so at the fast corner with 10 cycles the two peaks merge
 into one of about +8 dB, and from about 12.5 cycles at the fast corner its loops oscillate. The
 input that keeps every state within ±150 mV of vcm is about 87 mV peak at the design's k, 66 mV at
@@ -304,7 +305,7 @@ From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
 - The untrimmed centre spreads up to +20% at ff_hot, against the 15% of the stretch target.
 - The phase generator's timing rests on the kit's ff library at 1.95 V, since no library of the kit
   reaches 1.98 V, and its slack uses one nominal extraction at every corner.
-- The ladder runs at code 13 without a trim of its own, and its rows at the end corners come from
+- The ladder runs at the default code 15 without a trim of its own, and its rows at the end corners come from
   pulse-source phases. Its run with tsc_phase_gen in the loop is at tt only.
 - Power-supply rejection, clock feedthrough into the held output, and start-up from a slow supply
   ramp were not simulated.
