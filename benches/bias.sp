@@ -13,7 +13,7 @@ xbias imaster icm vbn vcm vdd_bias 0 tsc_bias
 * All of its supply current is the tail current, with the tail drain where the pair puts it.
 vdd_gm vdd_gm 0 {vdd}
 vout out vcm 0
-xgm vcm vcm out vbn vdd_gm 0 tsc_gm nf=1
+xgm vcm vcm out vbn vdd_gm 0 tsc_gm fingers=1
 
 * a bare tail unit (4/16) with its drain at 0.4 V
 vtail tail_drain 0 0.4

@@ -27,10 +27,8 @@ x1 inner g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=8 mult=8 ad=0.1218 as=0.121
 .ends dac_true
 
 * form (c) as the cells write it
-* Inside the kit's subcircuit its own nf (1) shadows ours, so m={nf} and mult={nf} would both read 1.
-* The cells therefore pass a copy of nf under another name.
-.subckt dac_cell d g nf=1
-.param fingers={nf}
+* Inside the kit's subcircuit its own nf (1) would shadow a count called nf, so the count is fingers.
+.subckt dac_cell d g fingers=1
 vmeter d inner 0
 x1 inner g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 m={fingers} mult={fingers} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_cell
@@ -79,8 +77,7 @@ vmeter d inner 0
 x1 inner g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tail11_true
 
-.subckt tail_cell d g nf=1
-.param fingers={nf}
+.subckt tail_cell d g fingers=1
 vmeter d inner 0
 x1 inner g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 m={fingers} mult={fingers} ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tail_cell
@@ -123,16 +120,16 @@ xdac_c7 dac ref_gate dac_true
 xdac_c8 dac ref_gate dac_true
 xdac_c9 dac ref_gate dac_true
 xdac_c10 dac ref_gate dac_true
-xdac_cell1 dac ref_gate dac_cell nf=8
-xdac_cell2 dac ref_gate dac_cell nf=8
-xdac_cell3 dac ref_gate dac_cell nf=8
-xdac_cell4 dac ref_gate dac_cell nf=8
-xdac_cell5 dac ref_gate dac_cell nf=8
-xdac_cell6 dac ref_gate dac_cell nf=8
-xdac_cell7 dac ref_gate dac_cell nf=8
-xdac_cell8 dac ref_gate dac_cell nf=8
-xdac_cell9 dac ref_gate dac_cell nf=8
-xdac_cell10 dac ref_gate dac_cell nf=8
+xdac_cell1 dac ref_gate dac_cell fingers=8
+xdac_cell2 dac ref_gate dac_cell fingers=8
+xdac_cell3 dac ref_gate dac_cell fingers=8
+xdac_cell4 dac ref_gate dac_cell fingers=8
+xdac_cell5 dac ref_gate dac_cell fingers=8
+xdac_cell6 dac ref_gate dac_cell fingers=8
+xdac_cell7 dac ref_gate dac_cell fingers=8
+xdac_cell8 dac ref_gate dac_cell fingers=8
+xdac_cell9 dac ref_gate dac_cell fingers=8
+xdac_cell10 dac ref_gate dac_cell fingers=8
 
 * tail gate: vbn from 200 tail units at 44 nA each
 * A diode this large adds under 1% to the sigma of a 4-finger tail.
@@ -171,16 +168,16 @@ xtail4_c7 tail vbn tail4_true
 xtail4_c8 tail vbn tail4_true
 xtail4_c9 tail vbn tail4_true
 xtail4_c10 tail vbn tail4_true
-xtail4_cell1 tail vbn tail_cell nf=4
-xtail4_cell2 tail vbn tail_cell nf=4
-xtail4_cell3 tail vbn tail_cell nf=4
-xtail4_cell4 tail vbn tail_cell nf=4
-xtail4_cell5 tail vbn tail_cell nf=4
-xtail4_cell6 tail vbn tail_cell nf=4
-xtail4_cell7 tail vbn tail_cell nf=4
-xtail4_cell8 tail vbn tail_cell nf=4
-xtail4_cell9 tail vbn tail_cell nf=4
-xtail4_cell10 tail vbn tail_cell nf=4
+xtail4_cell1 tail vbn tail_cell fingers=4
+xtail4_cell2 tail vbn tail_cell fingers=4
+xtail4_cell3 tail vbn tail_cell fingers=4
+xtail4_cell4 tail vbn tail_cell fingers=4
+xtail4_cell5 tail vbn tail_cell fingers=4
+xtail4_cell6 tail vbn tail_cell fingers=4
+xtail4_cell7 tail vbn tail_cell fingers=4
+xtail4_cell8 tail vbn tail_cell fingers=4
+xtail4_cell9 tail vbn tail_cell fingers=4
+xtail4_cell10 tail vbn tail_cell fingers=4
 xtail11_a1 tail vbn tail11_separate
 xtail11_a2 tail vbn tail11_separate
 xtail11_a3 tail vbn tail11_separate
@@ -211,16 +208,16 @@ xtail11_c7 tail vbn tail11_true
 xtail11_c8 tail vbn tail11_true
 xtail11_c9 tail vbn tail11_true
 xtail11_c10 tail vbn tail11_true
-xtail11_cell1 tail vbn tail_cell nf=11
-xtail11_cell2 tail vbn tail_cell nf=11
-xtail11_cell3 tail vbn tail_cell nf=11
-xtail11_cell4 tail vbn tail_cell nf=11
-xtail11_cell5 tail vbn tail_cell nf=11
-xtail11_cell6 tail vbn tail_cell nf=11
-xtail11_cell7 tail vbn tail_cell nf=11
-xtail11_cell8 tail vbn tail_cell nf=11
-xtail11_cell9 tail vbn tail_cell nf=11
-xtail11_cell10 tail vbn tail_cell nf=11
+xtail11_cell1 tail vbn tail_cell fingers=11
+xtail11_cell2 tail vbn tail_cell fingers=11
+xtail11_cell3 tail vbn tail_cell fingers=11
+xtail11_cell4 tail vbn tail_cell fingers=11
+xtail11_cell5 tail vbn tail_cell fingers=11
+xtail11_cell6 tail vbn tail_cell fingers=11
+xtail11_cell7 tail vbn tail_cell fingers=11
+xtail11_cell8 tail vbn tail_cell fingers=11
+xtail11_cell9 tail vbn tail_cell fingers=11
+xtail11_cell10 tail vbn tail_cell fingers=11
 
 .control
 set num_threads=1

@@ -11,36 +11,36 @@ xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 
 vp1 inp1 0 dc {vcm} ac 0.5
 vn1 inn1 0 dc {vcm} ac -0.5
 vo1 out1 0 {vcm}
-x1 inp1 inn1 out1 vbn vdd 0 tsc_gm nf=1
+x1 inp1 inn1 out1 vbn vdd 0 tsc_gm fingers=1
 
 * output conductance
 vc2 in2 0 {vcm}
 vo2 out2 0 dc {vcm} ac 1
-x2 in2 in2 out2 vbn vdd 0 tsc_gm nf=1
+x2 in2 in2 out2 vbn vdd 0 tsc_gm fingers=1
 
 * four fingers
 vp4 inp4 0 dc {vcm} ac 0.5
 vn4 inn4 0 dc {vcm} ac -0.5
 vo4 out4 0 {vcm}
-x4 inp4 inn4 out4 vbn vdd 0 tsc_gm nf=4
+x4 inp4 inn4 out4 vbn vdd 0 tsc_gm fingers=4
 
 * headroom: inputs and output at the ends of vcm +/- 150 mV, vcm from 0.9 to 1.0 V
 vp11 inp11 0 dc 0.75 ac 0.5
 vn11 inn11 0 dc 0.75 ac -0.5
 vo11 out11 0 1.05
-x11 inp11 inn11 out11 vbn vdd 0 tsc_gm nf=1
+x11 inp11 inn11 out11 vbn vdd 0 tsc_gm fingers=1
 vp12 inp12 0 dc 0.85 ac 0.5
 vn12 inn12 0 dc 0.85 ac -0.5
 vo12 out12 0 1.15
-x12 inp12 inn12 out12 vbn vdd 0 tsc_gm nf=1
+x12 inp12 inn12 out12 vbn vdd 0 tsc_gm fingers=1
 vp13 inp13 0 dc 1.15 ac 0.5
 vn13 inn13 0 dc 1.15 ac -0.5
 vo13 out13 0 0.85
-x13 inp13 inn13 out13 vbn vdd 0 tsc_gm nf=1
+x13 inp13 inn13 out13 vbn vdd 0 tsc_gm fingers=1
 vp14 inp14 0 dc 1.05 ac 0.5
 vn14 inn14 0 dc 1.05 ac -0.5
 vo14 out14 0 0.75
-x14 inp14 inn14 out14 vbn vdd 0 tsc_gm nf=1
+x14 inp14 inn14 out14 vbn vdd 0 tsc_gm fingers=1
 
 * large-signal transfer, differential input about vcm
 vd5 d5 0 0
@@ -48,7 +48,7 @@ vcm5 cm5 0 {vcm}
 ep5 inp5 cm5 d5 0 0.5
 en5 inn5 cm5 d5 0 -0.5
 vo5 out5 0 {vcm}
-x5 inp5 inn5 out5 vbn vdd 0 tsc_gm nf=1
+x5 inp5 inn5 out5 vbn vdd 0 tsc_gm fingers=1
 
 .control
 set num_threads=1

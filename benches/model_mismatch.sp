@@ -39,16 +39,16 @@ en inn vcm_copy d 0 -0.5
 vo11 out11 vcm_copy 0
 vo12 out12 vcm_copy 0
 vo21 out21 vcm_copy 0
-xgm11 inp inn out11 vbn vdd 0 tsc_gm nf=4
-xgm12 inp inn out12 vbn vdd 0 tsc_gm nf=5
-xgm21 inp inn out21 vbn vdd 0 tsc_gm nf=6
+xgm11 inp inn out11 vbn vdd 0 tsc_gm fingers=4
+xgm12 inp inn out12 vbn vdd 0 tsc_gm fingers=5
+xgm21 inp inn out21 vbn vdd 0 tsc_gm fingers=6
 
 * hold buffers in unity feedback, each with its hold load
 vb b 0 0
 eb bin vcm_copy b 0 1
-xbuf1 bin hold1 vbn vdd 0 tsc_buf nf=11
+xbuf1 bin hold1 vbn vdd 0 tsc_buf fingers=11
 xcfix1 hold1 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbuf2 bin hold2 vbn vdd 0 tsc_buf nf=11
+xbuf2 bin hold2 vbn vdd 0 tsc_buf fingers=11
 xcfix2 hold2 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * integrating capacitors, four units each

@@ -62,8 +62,7 @@ xi2h u2h v2h vcm vcm p1h p1bh p2o p2bo vbn vdd 0 tsc_int2
 * Feedback Theorem"). That wire is inside tsc_dump, so the loop runs on a copy of its devices, which
 * must be kept equal to the cell. Each copy has its own bias diode, because the 1 A injection would
 * reach the other circuits through vbn.
-.subckt dump_probe u dump gate vbn vdd vss nf=1
-.param fingers={nf}
+.subckt dump_probe u dump gate vbn vdd vss fingers=1
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m={fingers} mult={fingers} ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa mirror u tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb dump gate tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={fingers} mult={fingers} ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,13 +75,13 @@ xpo dump mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m={fingers} mult={finger
 .subckt dump_loop1 u dump gate vcm p1 p1b vdd vss
 ibias vdd vbn 44n
 xbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgm_a vcm vcm steer vbn vdd vss tsc_gm nf=4
-xgm_b vcm vcm steer vbn vdd vss tsc_gm nf=5
+xgm_a vcm vcm steer vbn vdd vss tsc_gm fingers=4
+xgm_b vcm vcm steer vbn vdd vss tsc_gm fingers=5
 xsn_u steer p1 u vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp_u steer p1b u vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdump u dump gate vbn vdd vss dump_probe nf=9
+xdump u dump gate vbn vdd vss dump_probe fingers=9
 cw_steer steer vss 15f
 cw_dump dump vss 10f
 .ends dump_loop1
@@ -90,12 +89,12 @@ cw_dump dump vss 10f
 .subckt dump_loop2 u dump gate vcm p1 p1b vdd vss
 ibias vdd vbn 44n
 xbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgm_c vcm vcm steer vbn vdd vss tsc_gm nf=6
+xgm_c vcm vcm steer vbn vdd vss tsc_gm fingers=6
 xsn_u steer p1 u vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp_u steer p1b u vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdump u dump gate vbn vdd vss dump_probe nf=6
+xdump u dump gate vbn vdd vss dump_probe fingers=6
 cw_steer steer vss 15f
 cw_dump dump vss 10f
 .ends dump_loop2

@@ -1,8 +1,7 @@
 * tsc_buf: five-transistor OTA in unity feedback, 44 nA of tail a finger
-* Devices scale as in tsc_gm: one kit finger with m = mult = nf, through a copy of nf, and one finger's junctions.
+* Devices scale as in tsc_gm: one kit finger with m = mult = fingers, and one finger's junctions.
 
-.subckt tsc_buf in out vbn vdd vss nf=1
-.param fingers={nf}
+.subckt tsc_buf in out vbn vdd vss fingers=1
 
 * tail, the tsc_gm tail unit so that vbn sets 44 nA a finger
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m={fingers} mult={fingers} ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,7 +1,6 @@
 * tsc_dump: dump load that holds the steering node at U while a transconductor is switched away
-.subckt tsc_dump u dump vbn vdd vss nf=1
-* Devices scale as in tsc_gm: one kit finger with m = mult = nf, through a copy of nf, and one finger's junctions.
-.param fingers={nf}
+.subckt tsc_dump u dump vbn vdd vss fingers=1
+* Devices scale as in tsc_gm: one kit finger with m = mult = fingers, and one finger's junctions.
 
 * tail, the tsc_gm unit, so vbn sets 44 nA a finger
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m={fingers} mult={fingers} ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,13 +1,12 @@
 * tsc_gm: transconductor finger, 44 nA tail, gm 0.22 uS a finger
-* Every device is one kit finger with m = mult = nf, so gm scales with nf at every corner and each finger
+* Every device is one kit finger with m = mult = fingers, so gm scales with the finger count at every corner and each finger
 * keeps its own corner shift of threshold and its own mismatch, as the drawn fingers do.
 * Junctions are one finger's with its own 0.29 um end diffusions (ad = as = 0.29*w, pd = ps = 2*(w + 0.29)),
 * which the kit multiplies by m; they err a little high against shared diffusions.
 
-.subckt tsc_gm inp inn out vbn vdd vss nf=1
-* The kit's subcircuits hold an nf of their own, which m={nf} and mult={nf} would read (1),
-* so both take a copy of ours.
-.param fingers={nf}
+.subckt tsc_gm inp inn out vbn vdd vss fingers=1
+* The finger count is not called nf, because the kit's subcircuits declare an nf of their own,
+* which m={nf} and mult={nf} would read (1).
 
 * tail
 * 4/16 in weak inversion: about 60 mV of Vdsat. The unit was widened from 2 um while the fingers were one wide

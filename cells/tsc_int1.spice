@@ -3,8 +3,8 @@
 .subckt tsc_int1 in u1 v1 v2 vcm p1 p1b p2 p2b vbn vdd vss
 
 * transconductors, k11 = 4 and k12 = 5 fingers of 0.044055
-xgm_a in v1 steer vbn vdd vss tsc_gm nf=4
-xgm_b vcm v2 steer vbn vdd vss tsc_gm nf=5
+xgm_a in v1 steer vbn vdd vss tsc_gm fingers=4
+xgm_b vcm v2 steer vbn vdd vss tsc_gm fingers=5
 
 * steering switches, minimum low-threshold gates
 * On-conductance is above 10 uS near vcm at ss, 0 C, so 400 nA drops under 40 mV and the current is not clipped.
@@ -14,7 +14,7 @@ xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load, one finger for each transconductor finger
-xdump u1 dump vbn vdd vss tsc_dump nf=9
+xdump u1 dump vbn vdd vss tsc_dump fingers=9
 
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.83 pF in all because the buffer input, the dump load, the closed switch
@@ -26,7 +26,7 @@ xcint3 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
 xcint4 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
 
 * hold buffer, 11 fingers (484 nA)
-xbuf u1 hold vbn vdd vss tsc_buf nf=11
+xbuf u1 hold vbn vdd vss tsc_buf fingers=11
 
 * fixed load, 0.5 pF, that keeps the buffer's phase margin with the hold switch open
 xcfix hold vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -6,9 +6,9 @@
 * transconductors
 * One pair reads in - v1, so the input and the source termination share 3 fingers, as the equal
 * terminations of the prototype want.
-xgm_a in v1 steer vbn vdd vss tsc_gm nf=3
-xgm_b vcm v2 steer vbn vdd vss tsc_gm nf=5
-xgm_c vcm v3 steer vbn vdd vss tsc_gm nf=1
+xgm_a in v1 steer vbn vdd vss tsc_gm fingers=3
+xgm_b vcm v2 steer vbn vdd vss tsc_gm fingers=5
+xgm_c vcm v3 steer vbn vdd vss tsc_gm fingers=1
 
 * steering switches, as in tsc_int1 (9 fingers, 400 nA at most)
 xsn_u steer p1 u1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,7 +17,7 @@ xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load, one finger for each transconductor finger
-xdump u1 dump vbn vdd vss tsc_dump nf=9
+xdump u1 dump vbn vdd vss tsc_dump fingers=9
 
 * Cint, four MIM units
 * The units are those of tsc_int1, 9.83 pF in all, because the same 9-finger dump load, buffer and
@@ -29,7 +29,7 @@ xcint4 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
 
 * hold buffer
 * 11 fingers as in tsc_int1. v1 drives 12 pair fingers and three routes here, against 10 in the biquad.
-xbuf u1 hold vbn vdd vss tsc_buf nf=11
+xbuf u1 hold vbn vdd vss tsc_buf fingers=11
 xcfix hold vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * hold switch and Chold, 1 pF
@@ -51,8 +51,8 @@ cw_hold hold vss 10f
 * transconductors
 * One pair reads v1 - v3, because the coupling from the first node and the load termination
 * are both 3 fingers.
-xgm_a v1 v3 steer vbn vdd vss tsc_gm nf=3
-xgm_b vcm v4 steer vbn vdd vss tsc_gm nf=5
+xgm_a v1 v3 steer vbn vdd vss tsc_gm fingers=3
+xgm_b vcm v4 steer vbn vdd vss tsc_gm fingers=5
 
 * steering switches (8 fingers, 350 nA at most)
 xsn_u steer p1 u3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,7 +61,7 @@ xsn_d steer p1b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load
-xdump u3 dump vbn vdd vss tsc_dump nf=8
+xdump u3 dump vbn vdd vss tsc_dump fingers=8
 
 * Cint, four MIM units
 * 9.84 pF in all, between tsc_int1 and tsc_int2, because the 8-finger dump load puts a little less
@@ -72,7 +72,7 @@ xcint3 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
 xcint4 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
 
 * hold buffer
-xbuf u3 hold vbn vdd vss tsc_buf nf=11
+xbuf u3 hold vbn vdd vss tsc_buf fingers=11
 xcfix hold vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * hold switch and Chold, 1 pF

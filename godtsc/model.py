@@ -145,7 +145,7 @@ vd d 0 0
 ep inp vcm_copy d 0 0.5
 en inn vcm_copy d 0 -0.5
 vo out vcm_copy 0
-xfinger inp inn out vbn vdd 0 tsc_gm nf=1
+xfinger inp inn out vbn vdd 0 tsc_gm fingers=1
 
 .control
 set num_threads=1

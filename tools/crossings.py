@@ -29,11 +29,11 @@ CROSSINGS = [
 ]
 
 # the project's benches that are run, and the short deck of the second integrator
-BENCHES = ("gm_dc", "stability", "charge")
+BENCHES = ("gm_dc", "stability", "charge", "dac")
 EXTRA_BENCHES = [{"name": "int2", "deck": "benches/int2.sp"}]
 
 # files that the runs read, named when they differ from the commit
-USED_FILES = ("cells", "benches/gm_dc.sp", "benches/stability.sp", "benches/charge.py", "benches/int2.sp",
+USED_FILES = ("cells", "benches/gm_dc.sp", "benches/stability.sp", "benches/charge.py", "benches/int2.sp", "benches/dac.sp",
               "benches/sources.sp", "godtsc/spice.py", "tools/crossings.py", "signoff/godtsc.toml",
               "signoff/godtsc.limits.toml")
 
@@ -43,7 +43,12 @@ DUMP_LOOPS = ("pm_dump1_steer_deg", "pm_dump2_steer_deg", "pm_dump1_alone_deg", 
 LEAK_LIMIT = 0.002
 MARGIN_LIMIT = 60.0
 
-# charge.py prints the schematic figures, then exits 1 while no drawn tsc_int1 exists
+# trim DAC and vcm, against the rows dac_step, dac_span, dac_monotonic, vcm_window and vcm_window_high
+DAC_LIMITS = (("dac_step_max_pct", "max", 2.3, "dac_step row"), ("dac_span", "min", 1.78, "dac_span row"),
+              ("dac_monotonic", "min", 1.0, "dac_monotonic row"), ("vcm_min_v", "min", 0.9, "vcm_window row"),
+              ("vcm_max_v", "max", 1.0, "vcm_window_high row"))
+
+# charge.py prints the schematic figures, then exits 1, because this configuration takes tsc_int1 as its schematic
 CHARGE_NO_LAYOUT = "the netlist holds no drawn tsc_int1"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$",
@@ -81,7 +86,10 @@ def write_config(path):
     lines = ["# crossing corners of the godtsc blocks, written by tools/crossings.py", "",
              f"kind = {toml_value(limits['kind'])}", f"kit = {toml_value(limits['kit'])}", ""]
     lines += table_lines("[models]", {"no_liberty": limits["models"]["no_liberty"]})
-    lines += table_lines("[library]", project["library"])
+    # the drawn cells join the leaf cells as their schematics, since the crossings judge the schematic
+    library = dict(project["library"])
+    library["cells"] = library["cells"] + [cell["name"] for cell in project.get("cell", [])]
+    lines += table_lines("[library]", library)
     lines += table_lines("[spice]", project.get("spice", {}))
     corners = [corner for corner in limits["corner"] if corner["name"] in REFERENCES]
     if [corner["name"] for corner in corners] != list(REFERENCES):
@@ -208,6 +216,11 @@ def rows_for(results):
             if span:
                 add(block, crossing, bench, step, lambda value, span=span: judge_span(value, span, " mV"))
             add(block, crossing, bench, "leak_per_period", lambda value: judge_max(value, LEAK_LIMIT, "leak budget"))
+
+        # trim DAC and the vcm it feeds
+        for figure, kind, limit, words in DAC_LIMITS:
+            judge = judge_max if kind == "max" else judge_min
+            add("tsc_dac", crossing, "dac", figure, lambda value, judge=judge, limit=limit, words=words: judge(value, limit, words))
     return rows, list(dict.fromkeys(errors))
 
 
@@ -234,7 +247,7 @@ def write_table(rows, references, errors, failures, commit, seconds, processor):
         f"processor time. They are outside CI. Each block's "
         f"shortest bench ran at the four crossings below and at tt, ss_cold and ff_hot for reference. "
         f"tsc_int1's figures are the schematic half of the charge bench, which then exits non-zero because "
-        f"tsc_int1 is not drawn yet. tsc_int2 runs the int2 deck.",
+        f"tsc_int1 is taken as its schematic there. tsc_int2 runs the int2 deck, and tsc_dac the DAC bench.",
         "",
         "| Crossing | Process | Temperature | Supply | R and C |",
         "|---|---|---|---|---|",
@@ -288,7 +301,8 @@ def main():
     reference_figures = [("gm_dc", "gm_us"), ("gm_dc", "gm_gds"), ("gm_dc", "gm_ratio_nf4"), ("gm_dc", "gm_headroom_min"),
                          ("gm_dc", "gm_headroom_max"), ("stability", "phase_margin_deg"),
                          *[("stability", loop) for loop in DUMP_LOOPS],
-                         ("charge", "step_schematic_mv"), ("charge", "leak_per_period"), ("int2", "step_mv"), ("int2", "leak_per_period")]
+                         ("charge", "step_schematic_mv"), ("charge", "leak_per_period"), ("int2", "step_mv"), ("int2", "leak_per_period"),
+                         *[("dac", figure) for figure, *_ in DAC_LIMITS]]
     references = {key: [results[key[0]].get(corner, {}).get(key[1]) for corner in REFERENCES] for key in reference_figures}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     write_table(rows, references, errors, failures, commit_words(), time.time() - started, used.ru_utime + used.ru_stime)

@@ -10,4 +10,6 @@ Each of the kit's transistor subcircuits declares `.param ... nf = 1` of its own
 
 ## Fix
 
-Every parameterised cell (tsc_gm, tsc_buf, tsc_dump, and the dump copy in benches/stability.sp) copies its nf into `.param fingers={nf}` and writes `m={fingers} mult={fingers}`. The gm_dc bench now reads gm_ratio_nf4 = 1 at tt, ss_cold and ff_hot, and the finger bench (`make fingers`) checks a cell written this way against separate fingers in current and in mismatch sigma. Only nf was tried, but any name that the kit's subcircuit declares (l, w, ad, as, pd, ps, nrd, nrs, sa, sb, sd, mult) would be read the same way, so m and mult take no such name.
+The parameterised cells (tsc_gm, tsc_buf, tsc_dump, and the dump copy in benches/stability.sp) take their finger count as `fingers`, a name that the kit's subcircuits do not declare, and write `m={fingers} mult={fingers}`; every instance passes `fingers=N`. The gm_dc bench reads gm_ratio_nf4 = 1 at tt, ss_cold and ff_hot, and the finger bench (`make fingers`) checks a cell written this way against separate fingers in current and in mismatch sigma. Any name that the kit's subcircuit declares (l, w, nf, ad, as, pd, ps, nrd, nrs, sa, sb, sd, mult) would be read the same way, so the count takes none of them.
+
+A first cure kept the count as nf and copied it into `.param fingers={nf}` inside each cell. That failed wherever a cell's definition reaches ngspice twice: `signoff sim --schematic`, and a configuration that lists tsc_int1 with its schematic, write each child of tsc_int1 once with it and once more as a leaf cell, and ngspice reads the second copy's `.param` as a second formal parameter ("Mismatch: 2 formal but 1 actual params"), then stops. A two-line deck with one subcircuit defined twice, each with an inner `.param`, fails the same way. With the count passed as a parameter of the cell, the duplicate definitions are equal and harmless.
