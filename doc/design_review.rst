@@ -89,8 +89,8 @@ the test or run that covers it.
      - The fit is refined by output error with the initial state free, and repeated steps can be
        averaged.
      - pytest ``test_fit`` with 150 µV rms of seeded white noise on the step record; the
-       fit_noise bench (row ``fit_noise_fc_error``, rms fc error at most 0.25% over 200 readings of
-       16 averaged steps), which also prints the equation-error fit's bias on single records.
+       fit_noise bench (row ``fit_noise_fc_error``), first at most 0.25% rms over 200 readings of 16
+       averaged steps with white noise, now at most 0.1% with the production reading of T2.
    * - S2
      - With the output switch after the buffer, ``out`` is a bare capacitor while the sample is held.
        A next stage that samples 2 pF in phase 2 shares charge with it and loses 3.5 dB at 1 kHz
@@ -132,7 +132,8 @@ the test or run that covers it.
      - ``make corner-mismatch`` and ``make corner-mismatch-drawn`` (ten samples at ss_cold and ff_hot,
        schematic and drawn core, table in doc/corner_mismatch.md, all met); the rows
        ``trim_range_low`` and ``trim_range_high`` (range bench at every corner, at least 2.2%, twice
-       the 1.06% sigma of the drawn core's samples; 2.51% and 2.61% with the extracted core).
+       the 1.06% sigma of the drawn core's samples; 2.51% and 2.61% with the extracted core on the
+       linear DAC, 3.72% and 3.28% on the ratio DAC of T1).
    * - C2
      - vcm took 6/49 of the trimmed imaster, so it rose to 1.014 V at code 30 at ss, 0 °C, 1.62 V,
        where the mirror-side input device of tsc_gm runs out of drain voltage above vcm. A transistor

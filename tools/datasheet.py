@@ -50,6 +50,7 @@ ROWS = [
     ("vcm_window_high", "vcm, highest over every code", "0 to 70 °C, 1.62 to 1.98 V", SCHEMATIC),
     ("dac_span", "imaster at code 31 over code 0", "", SCHEMATIC),
     ("dac_dnl", "Trim DAC DNL", "", SCHEMATIC),
+    ("dac_step", "Largest step of imaster between adjacent codes", "", SCHEMATIC),
     ("trim_bracket_step", "fc step between the two codes about 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("trim_bracket_step_mismatch", "fc step between the two codes about 1 kHz", "tt, 10 mismatch samples", EXTRACTED),
     ("trim_range_low", "fc at code 0 under 1 kHz", "27 °C, 1.8 V", EXTRACTED),

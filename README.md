@@ -3,7 +3,7 @@
 godtsc is a second-order bandpass filter for the carrier channel of an AC-excited bridge sensor,
 built as a transconductor switched-capacitor (TSC) hard macro on sky130A. It is centred at 1 kHz
 with a Q of 2 and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and
-draws about 6 µA. A 5-bit trim word, found by a production trim search, holds the centre within 1%.
+draws 7.3 µA at the typical corner. A 5-bit trim word, found by a production trim search, holds the centre within 1%.
 
 The filter realizes
 
@@ -44,64 +44,71 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 8a78a84 with an empty HOME (its configuration, benches and
-circuits are those of this commit; later commits change documents, and in code only where the ladder fit takes its record checks from the trim fit, which checks a single record in the same way), which ended SIGNOFF PASS.
-The last column, added here, says which netlist made each figure. "extracted tsc_int1" means the
-whole biquad with tsc_int1 as its drawn layout, extracted by signoff (capacitance only) with its
-parallel fingers merged, and every other block as schematic (transistors with junction areas and
-estimated wire loads); signoff labels such rows "on the schematic" because most cells are. The
-noise bench takes tsc_int1 as its schematic, because it groups the noise by schematic instance. The
-model rows compare the real-number model, with block parameters measured at the same corner, against
-the transistor biquad. The ladder is schematic throughout. The corners are tt (27 °C, 1.8 V), ss_cold
-(ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with supply and
+made in a clean clone of commit 42f89d1 with an empty HOME, which ended SIGNOFF PASS (later commits
+change documents only). The last column, added here, says which netlist made each figure.
+"extracted tsc_int1" means the whole biquad with tsc_int1 as its drawn layout, extracted by signoff
+(capacitance only) with its parallel fingers merged into the finger-true form, and every other block
+as schematic (transistors with junction areas and estimated wire loads). signoff labels such rows
+"on the schematic" because most cells are. Every multi-finger kit device, in the cells and in the
+merged extraction, is written finger-true (one instance of the finger's width with m = mult = N).
+The noise bench takes tsc_int1 as its schematic, because it groups the noise by schematic instance.
+The model rows compare the real-number model, with block parameters measured at the same corner,
+against the transistor biquad. The ladder is schematic throughout. The corners are tt (27 °C, 1.8 V),
+ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with supply and
 temperature crossings for the drift row and ten mismatch samples at tt. The logic and flow benches
 run once, and signoff lists their figures at tt. The rows after the stretch rows are the project's
 own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6012 | % | ff_hot | -0.6012 | -0.1496 | met on the schematic | extracted tsc_int1 |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.5844 | % | tt sample 4 | -0.5318 | 0.5844 | met on the schematic | extracted tsc_int1 |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.6716 | % | ss_cold temp=70 vdd=1.62 | -1.6716 | 1.1813 | met on the schematic | extracted tsc_int1 |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9927 |  | ss_cold | 1.9927 | 1.9999 | met on the schematic | extracted tsc_int1 |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1811 | dB | ss_cold | -0.1811 | -0.0721 | met on the schematic | extracted tsc_int1 |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.3307 | dB | tt sample 5 | -0.3307 | 0.2167 | met on the schematic | extracted tsc_int1 |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.311 | dB | ff_hot | -62.906 | -58.311 | met on the schematic | extracted tsc_int1 |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 6.1096 | uA | tt | 6.1096 | 6.1096 | met on the schematic | extracted tsc_int1 |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.64808 | % | ff_hot | -0.64808 | -0.34374 | met on the schematic | extracted tsc_int1 against its schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.572 | dB | tt | 17.572 | 17.572 | met on the schematic | extracted tsc_int1 |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.682 | dB | ss_cold | 13.682 | 17.572 | met on the schematic | extracted tsc_int1 |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.022 | deg | ff_hot | 65.022 | 66.365 | met on the schematic | extracted tsc_int1 |
-| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.2567 | % | ff_hot | -1.2567 | -1.0103 | met on the schematic | model against extracted tsc_int1 |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6152 | % | ss_cold | -0.6152 | 0.5105 | met on the schematic | extracted tsc_int1 |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.6373 | % | tt sample 7 | -0.206 | 0.6373 | met on the schematic | extracted tsc_int1 |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.5721 | % | ss_cold temp=70 vdd=1.62 | -1.5721 | 1.0063 | met on the schematic | extracted tsc_int1 |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9881 |  | ss_cold | 1.9881 | 2.0094 | met on the schematic | extracted tsc_int1 |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1919 | dB | ss_cold | -0.1919 | -0.0391 | met on the schematic | extracted tsc_int1 |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.439 | dB | tt sample 9 | -0.439 | 0.1748 | met on the schematic | extracted tsc_int1 |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.346 | dB | ff_hot | -63.206 | -58.346 | met on the schematic | extracted tsc_int1 |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 7.2988 | uA | tt | 7.2988 | 7.2988 | met on the schematic | extracted tsc_int1 |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.63036 | % | ff_hot | -0.63036 | -0.33694 | met on the schematic | extracted tsc_int1 against its schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.441 | dB | tt | 17.441 | 17.441 | met on the schematic | extracted tsc_int1 |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.586 | dB | ss_cold | 13.586 | 17.441 | met on the schematic | extracted tsc_int1 |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.055 | deg | ff_hot | 65.055 | 66.363 | met on the schematic | extracted tsc_int1 |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.2539 | % | ff_hot | -1.2539 | -1.0127 | met on the schematic | model against extracted tsc_int1 |
 | Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 | 0 |  | tt | 0 | 0 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 | 0.3637 | ns | tt | 0.3637 | 0.3637 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 | 0.1279 | ns | tt | 0.1279 | 0.1279 | met | layout of the logic |
-| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 149.9 | uV | ff_hot | 124 | 149.9 | met on the schematic (stretch) | schematic, every block |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 20.079 | % | ff_hot | -15.367 | 20.079 | missed on the schematic (stretch) | extracted tsc_int1 |
-| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9063 |  | ss_cold | 1.9063 | 1.9113 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 150.2 | uV | ff_hot | 123.6 | 150.2 | met on the schematic (stretch) | schematic, every block |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 18.634 | % | ff_hot | -15.903 | 18.634 | missed on the schematic (stretch) | extracted tsc_int1 |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9525 |  | tt | 1.9525 | 1.9525 | met on the schematic | schematic (tsc_dac, tsc_bias) |
 | imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Worst DNL of the trim DAC, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 0.079959 | LSB | ss_cold | 0.0008983 | 0.079959 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Worst DNL of the trim DAC, each step of ln imaster against the ratio law's step with an end-point fit, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 7.6684e-05 | LSB | ff_hot | 5.9068e-05 | 7.6684e-05 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Largest step of imaster between adjacent codes, over the lower code; the ratio law gives 2.22% at both ends (schematic) | at most 2.3 | 2.2194 | % | ff_hot | 2.2193 | 2.2194 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| gm of a 4-finger tsc_gm over four times one finger; the cells are finger-true, so the ratio holds at every corner (schematic) | at least 0.998, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_gm) |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met | schematic (switches) |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met | schematic (switches) |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099044 | dB | ss_cold | -0.0099044 | -0.0039921 | met on the schematic | schematic (tsc_sh) |
-| rms fc error of the trim fit over 200 readings, each the average of 16 steps with 150 uV rms of white noise a sample (synthesized record) | at most 0.25 | 0.1793 | % | tt | 0.1793 | 0.1793 | met | synthesized record, no circuit |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.5084 | % | ff_hot | 2.5084 | 30.681 | met on the schematic | extracted tsc_int1 |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, at least twice the 1.06% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 2.6078 | % | ss_cold | 2.6078 | 46.483 | met on the schematic | extracted tsc_int1 |
-| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.93051 | V | ff_hot temp=70 vdd=1.62 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98001 | V | ss_cold temp=0 vdd=1.98 | 0.93051 | 0.98001 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40635 | us | ss_cold | 0.34581 | 0.40635 | met on the schematic | schematic (tsc_sum) |
-| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.708 | % | ff_hot | -0.708 | -0.2311 | met on the schematic | model against extracted tsc_int1 |
-| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.081 | dB | ff_hot | -0.081 | 0.0091 | met on the schematic | model against extracted tsc_int1 |
-| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (schematic, extracted tsc_int1) | at least 1.455, at most 1.545 | 1.52 |  | ff_hot | 1.517 | 1.52 | met on the schematic | block benches with extracted tsc_int1 |
-| Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.765 | dB | ss_cold | 35.765 | 37.897 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder at code 13 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 2.0425 | dB | ff_hot | -0.7105 | 2.0425 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.4902 | % | ff_hot | -0.4902 | 0.0735 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.3968 | dB | ss_cold | -0.3968 | -0.2299 | met on the schematic | schematic (tsc_ladder4) |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099673 | dB | ss_cold | -0.0099673 | -0.0041946 | met on the schematic | schematic (tsc_sh) |
+| rms fc error of the production trim reading over 1000 synthesized readings, each 640 alternating 10 mV steps averaged, with noise drawn at the noise bench's ff_hot levels at each injection point and carried to the output by the per-period model (synthesized record) | at most 0.1 | 0.0877 | % | tt | 0.0877 | 0.0877 | met | synthesized record, no circuit |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.7225 | % | ff_hot | 3.7225 | 31.218 | met on the schematic | extracted tsc_int1 |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.2757 | % | ss_cold | 3.2757 | 46.727 | met on the schematic | extracted tsc_int1 |
+| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.92684 | V | ff_hot temp=70 vdd=1.62 | 0.92684 | 0.98051 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98051 | V | ss_cold temp=0 vdd=1.98 | 0.92684 | 0.98051 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40722 | us | ss_cold | 0.35207 | 0.40722 | met on the schematic | schematic (tsc_sum) |
+| fc step between the two codes that bracket 1 kHz at 27 C and 1.8 V, so half a step stays within 0.75% (transistors) | at most 1.5 | 1.434 | % | ff_hot | 1.2875 | 1.434 | met on the schematic | extracted tsc_int1 |
+| fc step between the two codes that bracket 1 kHz, on 10 mismatch samples at typical (transistors) | at most 1.5 | 1.3565 | % | tt sample 9 | 1.3291 | 1.3565 | met on the schematic | extracted tsc_int1 |
+| Supply current at the trimmed code and the corner's supply and temperature, averaged over six clock periods (transistors) | at most 12 | 8.3481 | uA | ss_cold | 6.8279 | 8.3481 | met on the schematic | extracted tsc_int1 |
+| Supply current at code 31, 70 C and 1.98 V, where every tail carries its largest current (transistors) | at most 12 | 11.306 | uA | ff_hot temp=70 vdd=1.98 | 11.293 | 11.306 | met on the schematic | extracted tsc_int1 |
+| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.6811 | % | ff_hot | -0.6811 | -0.2337 | met on the schematic | model against extracted tsc_int1 |
+| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.0764 | dB | ff_hot | -0.0764 | 0.0077 | met on the schematic | model against extracted tsc_int1 |
+| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (schematic, extracted tsc_int1) | at least 1.455, at most 1.545 | 1.5215 |  | ff_hot | 1.5152 | 1.5215 | met on the schematic | block benches with extracted tsc_int1 |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.655 | dB | ss_cold | 35.655 | 37.869 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 1.9159 | dB | ff_hot | -0.7819 | 1.9159 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.5855 | % | ff_hot | -0.5855 | 0.1245 | met on the schematic | schematic (tsc_ladder4) |
+| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.3687 | dB | ss_cold | -0.3687 | -0.2423 | met on the schematic | schematic (tsc_ladder4) |
 | Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | schematic (tsc_ladder4) and RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.4361 | dB | tt | 0.4361 | 0.4361 | met on the schematic | schematic (tsc_ladder4) and RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 0.5353 | % | tt | 0.5353 | 0.5353 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.3651 | dB | tt | 0.3651 | 0.3651 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 0.5885 | % | tt | 0.5885 | 0.5885 | met on the schematic | schematic (tsc_ladder4) and RTL |
 
 ![Trimmed response at the three corners](doc/response.png)
 
@@ -110,17 +117,21 @@ trim bench left at each corner in the same run, and shows the H(z) fitted after 
 reference. The datasheet (doc/datasheet.md) carries the same rows with their conditions, the code
 found at each corner and sample, the output offsets, and the other curves, all from this run.
 
-In that run trim found code 12 at tt, 28 at ss_cold and 1 at ff_hot. The range bench reads fc at code 0 2.51% under 1 kHz at ff_hot and
-fc at code 31 2.61% over it at ss_cold, against at least 2.2%, twice the 1.06% sigma of the untrimmed
-centre that ten samples at ff_hot showed with the drawn core (doc/corner_mismatch.md). The model
-reads the centre 1.0% to 1.3% under the transistors at every corner, against ±2%
-(doc/notes/model-fc-agreement.md). The untrimmed spread, a stretch row, is missed at both end
-corners (doc/notes/untrimmed-spread.md).
+In that run trim found code 15 at tt, 28 at ss_cold and 3 at ff_hot, and the fc step between the
+two codes that bracket 1 kHz was 1.29% to 1.43% at the corners and 1.33% to 1.36% on the ten samples,
+so half a step stays under 0.75%. The range bench reads fc at code 0 3.72% under 1 kHz at ff_hot
+(962.8 Hz) and fc at code 31 3.28% over it at ss_cold (1032.8 Hz), against at least 2.2%, more than
+twice the 0.76% sigma of the untrimmed centre that ten samples at ff_hot showed with the drawn core
+(doc/corner_mismatch.md). The supply current is 7.30 µA at tt and code 15, 8.35 µA at ss_cold's
+trimmed code 28 at 0 °C and 1.62 V, and 11.31 µA at code 31 at ff_hot, 70 °C and 1.98 V, the largest
+the macro draws. The model reads the centre 1.0% to 1.3% under the transistors at every corner,
+against ±2% (doc/notes/model-fc-agreement.md). The untrimmed spread, a stretch row, is missed at both
+end corners (doc/notes/untrimmed-spread.md).
 
 `signoff run signoff/tsc_int1.toml` in the same run ended SIGNOFF PASS: no DRC error in the
-kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports), charge_drawn
-from -1.41% (ss_cold) to +0.22% (ff_hot), and its layout fault caught by LVS. The core is
-40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
+kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports) against the
+finger-true schematic, charge_drawn from -0.63% (ff_hot) to -0.34%, and its layout fault caught by
+LVS. The core is 40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
 
 ![tsc_int1 as drawn](doc/tsc_int1_layout.png)
 
@@ -164,9 +175,9 @@ every failure is on the pending list.
 
 | Cell | Contents |
 |---|---|
-| tsc_gm | transconductor finger: low-threshold NMOS pair in moderate inversion (gm/ID ≈ 10, 22 nA a side), PMOS mirror load, NMOS tail; `nf` fingers at one current density |
+| tsc_gm | transconductor finger: low-threshold NMOS pair in moderate inversion (gm/ID ≈ 10, 22 nA a side), PMOS mirror load, NMOS tail; `fingers` fingers at one current density |
 | tsc_buf | five-transistor OTA in unity feedback, 44 nA of tail a finger |
-| tsc_dump | dump load: a short low-threshold pair, diode-connected on the dump side, on the tsc_gm tail unit; `nf` fingers |
+| tsc_dump | dump load: a short low-threshold pair, diode-connected on the dump side, on the tsc_gm tail unit; `fingers` fingers |
 | tsc_int1 | gm_a (4 fingers) and gm_b (5) into one steering node, the dump load (9), Cint, the hold buffer, switch and Chold |
 | tsc_int2 | gm_c (6), the dump load (6), Cint, the hold buffer, switch and Chold |
 | tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
@@ -274,10 +285,12 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
 the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the
-code search on plants on either side of 1 kHz and on one that cannot reach it, the THD reading, and
-the errors raised for a truncated record and for a missing or garbled simulation output. One case
-runs the whole biquad in ngspice for ten periods. Further cases check the model's parameter
-files, the logic and flow reports, and the ladder's fit. signoff then plants seven faults in copies
+code search on plants with the ratio DAC's law near both ends, in the middle and on one that cannot
+reach 1 kHz, the production trim reading (averaging, turned-over records, refused records), the THD
+reading, the finger merge, the finger bench's judging, and the errors raised for a truncated record
+and for a missing or garbled simulation output or supply-current line. One case runs the whole
+biquad in ngspice for ten periods. Further cases check the model's parameter files, the logic and
+flow reports, and the ladder's fit. signoff then plants seven faults in copies
 of the project, each a slip that a designer could make:
 
 | Fault | Slip | Caught by |
@@ -292,67 +305,78 @@ signoff/tsc_int1.toml plants a mistyped finger pattern in the layout script, whi
 catch.
 
 The gm_c fault moves the model. In the run named under Results, the model bench of the patched
-copy read k21 at 0.2230 against 0.2676 (−16.7%) at tt, k21/k11 at 1.264 to 1.267 over the three
-corners against 1.517 to 1.520, and the model's fc at code 13 at 911.4 Hz against 996.1 Hz (−8.5%)
-at tt. The transistors moved with it (922.4 Hz against 1008.1 Hz), so the agreement row still holds,
-and the row on k21/k11 catches it. In the same patched runs the transistors' Q at code 13 read
-1.685 at tt, 1.587 at ss_cold and 1.818 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
+copy read k21 at 0.2210 against 0.2652 (−16.7%) at tt, k21/k11 at 1.263 to 1.268 over the three
+corners against 1.515 to 1.521, and the model's fc at code 15 at 903.1 Hz against 987.1 Hz (−8.5%)
+at tt. The transistors moved with it (914.0 Hz against 999.0 Hz), so the agreement row still holds,
+and the row on k21/k11 catches it. In the same patched runs the transistors' Q at code 15 read
+1.679 at tt, 1.584 at ss_cold and 1.806 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
 slip at two corners as well. The fault run judges only the row that it names.
 
 The whole-biquad benches take tsc_int1 from tools/merge_fingers.py (`make extracted`), which
-merges the parallel fingers of signoff's extraction into one multi-finger device each, as the
+merges each set of parallel fingers of signoff's extraction into one finger-true instance (the
+finger's width, m = mult = N, one finger's share of the junctions on each terminal), as the
 schematic writes them, and drops the shorted dummies. Every wiring capacitor is kept, and signoff
 checks that this netlist matches the schematic. Simulated finger by finger, the extracted core cost
 about 1.2 s of processor time a period at tt against 0.60 s for the schematic (CI run of commit
-812a460), and merged it costs about 0.6 s (the trim bench at tt of the CI run of commit e79efb0,
-two step runs of 73 periods in 90 s). At tt the range bench reads the same fc with both netlists
-(822.0 and 1226.4 Hz). At the end corners the merged netlist reads the range margins 0.6% wider
-(2.51% and 2.61% against 1.92% and 2.08% in the run of 812a460), because the kit shifts the
-threshold at a corner by an amount that depends on the width of each instance, so separate 0.42 µm
-fingers move more than one device of the same total width. The charge row in this configuration
-compares the merged netlist with the schematic. signoff/tsc_int1.toml judges charge_drawn on the
-finger-by-finger extraction.
+812a460). Merged it keeps the schematic's device count: a 73-period step run at tt and code 15
+took 28.5 s of processor time, t_p = 0.39 s a period (one run measured by its rusage on the
+circuits of commit 1460d61, against 0.38 s for the same run at code 13 on commit a0c1d4b). The
+merged netlist used to write each set as one device of the total width, which the kit's corners
+read about 0.6% closer together than the fingers (2.51% and 2.61% range margins against 1.92% and
+2.08% finger by finger, commit 812a460). The finger-true form reads the same corner shift as the
+drawn fingers, and the finger bench (`make fingers`, doc/notes/finger-true-netlists.md) holds it
+within 0.2% of separate fingers in current and within 15% in mismatch sigma. The charge row in this
+configuration compares the merged netlist with the schematic. signoff/tsc_int1.toml judges
+charge_drawn on the finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
 packages, builds and extracts the layout, runs pytest, both signoff configurations and their eight
-faults) took 34.7 minutes of wall time and 145 minutes of processor time on 8 cores. signoff's spec
-rows of godtsc took 1,528 s and its faults 483 s. The longest single bench is the ladder with
-tsc_phase_gen in d_cosim, about 5 processor-minutes a width at tt. On a 2-core machine the same
-processor time needs at least 73 minutes of wall time, inside CI's 120-minute limit.
+faults) took 26.2 minutes of wall time and 108 minutes of processor time on 8 cores, against the
+specification's 30-minute aim and the project's budget of 150 processor-minutes. signoff's spec
+rows of godtsc took 1,078 s and its faults 421 s. The function bench runs its three tones in one
+transient, which took it from about 6.5 to 1.8 processor-minutes at tt. The longest single
+bench is the ladder with tsc_phase_gen in d_cosim, about 5 processor-minutes a width at tt, and the
+trim bench's 25 runs (three corners, four supply and temperature crossings at each, and ten
+samples) are the largest share. On a 2-core machine the same processor time needs at least 54
+minutes of wall time, inside CI's 120-minute limit. Commit a0c1d4b, before the three-tone
+function bench, took 31.2 minutes and 135 processor-minutes in a clean clone on the same machine,
+while other simulations shared it, so that figure reads somewhat high.
 
-Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1 and
-tsc_int2 at the four crossings of the ranges on the schematic (commit 2b59423 with the dump loops
-added, before the DAC reached 34 of 48; doc/crossings.md has every figure). tsc_gm is judged against
-the span of its figures at the three corners, the loops against 60° and the integrators against a
-leak under 0.002 a period.
+Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
+and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
+finger-true cells and the ratio DAC; doc/crossings.md has every figure). tsc_gm is judged against the
+span of its figures at the three corners, the loops against 60°, the integrators against a leak
+under 0.002 a period and the DAC against its rows.
 
 | Block (bench) | ss, 0 °C, 1.98 V, high R and C | ff, 70 °C, 1.62 V, low R and C | ss, 0 °C, 1.62 V, low R and C | ff, 70 °C, 1.98 V, high R and C |
 |---|---|---|---|---|
-| tsc_gm (gm_dc) | gm 0.2208 µS, 0.23% over the corners' span, gm ratio of 4 fingers and headroom 0.001% and 0.19% outside (missed) | gm 0.2129 µS, 0.17% under the span (missed) | met | met |
+| tsc_gm (gm_dc) | gm 0.2208 µS, 0.23% over the corners' span, and headroom 0.19% outside (missed) | gm 0.2129 µS, 0.17% under the span (missed) | met | met |
 | tsc_buf (stability) | least margin 76.7° (met) | 74.9° (met) | 75.3° (met) | 76.6° (met) |
-| tsc_dump (stability) | least margin 66.1° (met) | 65.3° (met) | 66.4° (met) | 65.0° (met) |
-| tsc_int1 (charge, schematic part) | step 1.509 mV, leak 0.00064 (met) | 2.093 mV, 0.00074 (met) | 1.882 mV, 0.00080 (met) | 1.679 mV, 0.00064 (met) |
-| tsc_int2 (int2) | step 2.262 mV, leak 0.00041 (met) | 3.130 mV, 0.00050 (met) | 2.821 mV, 0.00058 (met) | 2.511 mV, 0.00045 (met) |
+| tsc_dump (stability) | least margin 66.1° (met) | 65.3° (met) | 66.4° (met) | 65.1° (met) |
+| tsc_int1 (charge, schematic part) | step 1.506 mV, leak 0.00065 (met) | 2.084 mV, 0.00072 (met) | 1.888 mV, 0.00082 (met) | 1.662 mV, 0.00062 (met) |
+| tsc_int2 (int2) | step 2.256 mV, leak 0.00042 (met) | 3.119 mV, 0.00050 (met) | 2.826 mV, 0.00059 (met) | 2.488 mV, 0.00045 (met) |
+| tsc_dac (dac) | step 2.219%, vcm 0.981 V (met) | 2.219%, 0.927 V (met) | 2.219%, 0.980 V (met) | 2.219%, 0.927 V (met) |
 
 The gm_dc misses are the supply moving a finger's gm by about ±0.2% through the drain voltages at
 a fixed process and temperature. No row uses these figures and the integrator steps stay inside the
-corners' span, so the block was not changed.
+corners' span, so the block was not changed. The gm ratio of four fingers, which missed at ss, 0 °C
+and 1.98 V while the cells wrote total width, now reads 1 at every crossing.
 
-The trim on mismatch samples at the end corners (`make corner-mismatch` and
-`make corner-mismatch-drawn`, commit 0feca2b, ten samples each, doc/corner_mismatch.md) reads:
+The trim on mismatch samples at the end corners (`make corner-mismatch-drawn`, commit ef932f8, ten
+samples at each end corner with the drawn core, doc/corner_mismatch.md) reads:
 
-| tsc_int1 | Corner | Codes | fc after trim | Q | Centre gain | sigma of fc at code 13 | Samples met |
+| Corner | Codes | fc after trim | Q | Centre gain | Bracketing step | sigma of fc at code 15 | Samples met |
 |---|---|---|---|---|---|---|---|
-| schematic | ss_cold | 27 to 29 | -0.46% to +0.43% | 1.949 to 2.083 | -0.27 to +0.08 dB | 0.56% | 10 of 10 |
-| schematic | ff_hot | 0 to 2 | -0.82% to +0.75% | 1.969 to 2.082 | -0.18 to +0.15 dB | 0.79% | 10 of 10 |
-| drawn | ss_cold | 27 to 30 | -0.36% to +0.44% | 1.926 to 2.003 | -0.41 to +0.14 dB | 0.75% | 10 of 10 |
-| drawn | ff_hot | 1 to 2 | -0.87% to +0.81% | 1.942 to 2.018 | -0.28 to +0.27 dB | 1.06% | 10 of 10 |
+| ss_cold | 28 to 29 | -0.52% to +0.63% | 1.941 to 2.029 | -0.53 to +0.14 dB | 1.276% to 1.309% | 0.53% | 10 of 10 |
+| ff_hot | 2 to 4 | -0.65% to +0.58% | 1.967 to 2.033 | -0.39 to +0.23 dB | 1.385% to 1.442% | 0.76% | 10 of 10 |
 
-All 40 samples trim within 1% with Q and the centre gain in their limits (worst -0.87% at ff_hot
-with the drawn core). `make thd-sweep` (doc/thd_sweep.md, commit
-ded132f, schematic) sweeps a tone at 1 kHz from 20 to 90 mV peak at ss_cold and code 31. It reads
--64.1 dBc at 20 mV, -42.7 dBc at 70 mV and -39.9 dBc at 80 mV, so the input range at -40 dBc is
-79 mV peak at the worst corner and code.
+All 20 samples trim within 1% with Q, the centre gain and the bracketing step in their limits
+(worst -0.654% at ff_hot). The same record with the schematic tsc_int1 (`make corner-mismatch`) was
+not run on the ratio DAC; doc/corner_mismatch.md keeps the runs on the linear DAC.
+
+`make thd-sweep` (doc/thd_sweep.md, commit 09615b4, schematic) sweeps a tone at 1 kHz from 20 to
+90 mV peak at ss_cold and code 31. It reads -64.6 dBc at 20 mV, -42.7 dBc at 70 mV and -39.8 dBc at
+80 mV, so the input range at -40 dBc is 79 mV peak at the worst corner and code.
 
 ## Real-number model
 
@@ -369,7 +393,7 @@ through the run's own header and netlist, so the drawn tsc_int1 enters with its 
 measures imaster and one finger's gm and third-order term at every code, each integrator's step
 per phase 1 and leak with its own clock buffer, Cint with the parasitics on U, the hold buffers'
 gain and offset, and the summing stage's gains and lag (godtsc/model.py). It then runs the model
-and the transistor biquad on the same 10 mV step at code 13, fits both as the trim does, and
+and the transistor biquad on the same 10 mV step at the default code 15, fits both as the trim does, and
 prints the model's fc, Q and centre gain against the transistors'. It also prints k21/k11 from
 the block benches, which the row model_k21_ratio holds at 6/4 within 3%.
 
@@ -449,14 +473,14 @@ Its centre (the geometric mean of the −3 dB edges) is 1004.2 Hz, its band runs
 is +0.51 dB and the selectivity (the centre gain over the larger of the gains at a quarter and at
 four times the centre) is 36.6 dB. The largest state swing is 1.72 times the input. The ladder
 holds 29 transconductor fingers and 29 dump fingers, and it drew 8.35 µA at tt in a run of six
-periods.
+periods on the linear DAC (commit c310e90), which was not repeated on the ratio DAC.
 
 The matched pole polynomial holds at one scale of k only. The terminations damp in proportion to
 k and each loop's extra delay in proportion to k², so the shape follows τ and the untrimmed gm. At
 1.5 times the design's k (ff_hot with a 2.5 µs phase 1) the two peaks have merged into one of
 about +8.5 dB, and at 1.9 times the loops oscillate, which is a phase 1 of 12.5 master cycles at
 ff_hot (per-period model). The ladder is therefore specified for phase-1 widths of 6 to 10 master
-cycles at code 13. Letting the second and fourth integrators take the freshly held V1 and V3 (an
+cycles at the default code 15. Letting the second and fourth integrators take the freshly held V1 and V3 (an
 LDI loop) would remove the k² term, and it is not done.
 
 The phase-1 width is the ladder's tuning. The ladder bench (benches/ladder.py) drives it with a

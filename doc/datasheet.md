@@ -2,7 +2,7 @@
 
 godtsc is a second-order bandpass filter for the carrier channel of an AC-excited bridge sensor, a
 transconductor switched-capacitor (TSC) hard macro on sky130A. It is centred at 1 kHz with a Q of 2
-and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and draws about 6 µA.
+and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and draws 7.3 µA at the typical corner.
 A 5-bit trim word, found once in production at 27 °C and 1.8 V, holds the centre within 1% over
 process, and the bias follows a PTAT reference so the centre then stays within 2% over supply and
 temperature. The filter realizes
@@ -77,33 +77,38 @@ every other block as schematic. Min and max are taken over every corner and samp
 typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.6012 | -0.5188 | -0.1496 | % | transistors, extracted tsc_int1 |
-| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.5318 |  | 0.5844 | % | transistors, extracted tsc_int1 |
-| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.672 |  | 1.181 | % | transistors, extracted tsc_int1 |
-| Centre frequency before trim, error from 1 kHz | code 13, 27 °C, 1.8 V | -15.37 | 0.8113 | 20.08 | % | transistors, extracted tsc_int1 |
-| Q | after trim | 1.993 | 1.993 | 2 |  | transistors, extracted tsc_int1 |
-| Centre gain | after trim | -0.1811 | -0.1264 | -0.0721 | dB | transistors, extracted tsc_int1 |
-| Centre gain | after trim, tt, 10 mismatch samples | -0.3307 |  | 0.2167 | dB | transistors, extracted tsc_int1 |
-| THD | 20 mV peak at 1 kHz, after trim | -62.91 | -60.2 | -58.31 | dB | transistors, extracted tsc_int1 |
-| Supply current | tt, clock running | 6.11 | 6.11 | 6.11 | uA | transistors, extracted tsc_int1 |
-| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 13, 10 mV tones | 13.68 | 17.57 | 17.57 | dB | transistors, extracted tsc_int1 |
-| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.02 | 65.76 | 66.36 | deg | transistors, extracted tsc_int1 |
-| Output noise, 500 Hz to 2 kHz | .noise estimate, code 13 | 124 | 134.9 | 149.9 | uV | transistors, schematic (estimate) |
-| Integrator charge per phase 1, extracted against schematic | every corner | -0.6481 | -0.3997 | -0.3437 | % | extracted tsc_int1 |
-| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9305 |  | 0.98 | V | transistors, schematic |
-| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9305 |  | 0.98 | V | transistors, schematic |
-| imaster at code 31 over code 0 | every corner | 1.906 | 1.909 | 1.911 |  | transistors, schematic |
-| Trim DAC DNL | every corner | 0.0008983 | 0.0008983 | 0.07996 | LSB | transistors, schematic |
-| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 2.508 | 17.8 | 30.68 | % | transistors, extracted tsc_int1 |
-| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 2.608 | 22.64 | 46.48 | % | transistors, extracted tsc_int1 |
-| Loss into a sampling 2 pF next stage | 1 kHz | -0.009904 | -0.007257 | -0.003992 | dB | transistors, schematic |
-| Model against transistors, centre frequency | code 13 | -1.257 | -1.191 | -1.01 | % | model against extracted tsc_int1 |
-| Model against transistors, Q | code 13 | -0.708 | -0.4768 | -0.2311 | % | model against extracted tsc_int1 |
-| Model against transistors, centre gain | code 13 | -0.081 | -0.0229 | 0.0091 | dB | model against extracted tsc_int1 |
+| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.6152 | -0.0973 | 0.5105 | % | transistors, extracted tsc_int1 |
+| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.206 |  | 0.6373 | % | transistors, extracted tsc_int1 |
+| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.572 |  | 1.006 | % | transistors, extracted tsc_int1 |
+| Centre frequency before trim, error from 1 kHz | code 15, 27 °C, 1.8 V | -15.9 | -0.0973 | 18.63 | % | transistors, extracted tsc_int1 |
+| Q | after trim | 1.988 | 1.997 | 2.009 |  | transistors, extracted tsc_int1 |
+| Centre gain | after trim | -0.1919 | -0.1079 | -0.0391 | dB | transistors, extracted tsc_int1 |
+| Centre gain | after trim, tt, 10 mismatch samples | -0.439 |  | 0.1748 | dB | transistors, extracted tsc_int1 |
+| THD | 20 mV peak at 1 kHz, after trim | -63.21 | -60.34 | -58.35 | dB | transistors, extracted tsc_int1 |
+| Supply current | tt, code 15, clock running | 7.299 | 7.299 | 7.299 | uA | transistors, extracted tsc_int1 |
+| Supply current | trimmed code, at the corner's supply and temperature | 6.828 | 7.299 | 8.348 | uA | transistors, extracted tsc_int1 |
+| Supply current | code 31, 70 °C, 1.98 V | 11.29 |  | 11.31 | uA | transistors, extracted tsc_int1 |
+| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 15, three 10 mV tones | 13.59 | 17.44 | 17.44 | dB | transistors, extracted tsc_int1 |
+| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.05 | 65.76 | 66.36 | deg | transistors, extracted tsc_int1 |
+| Output noise, 500 Hz to 2 kHz | .noise estimate, code 15 | 123.6 | 134.9 | 150.2 | uV | transistors, schematic (estimate) |
+| Integrator charge per phase 1, extracted against schematic | every corner | -0.6304 | -0.442 | -0.3369 | % | extracted tsc_int1 |
+| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, schematic |
+| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, schematic |
+| imaster at code 31 over code 0 | every corner | 1.952 | 1.952 | 1.952 |  | transistors, schematic |
+| Trim DAC DNL | every corner | 5.907e-05 | 6.731e-05 | 7.668e-05 | LSB | transistors, schematic |
+| Largest step of imaster between adjacent codes | every corner | 2.219 | 2.219 | 2.219 | % | transistors, schematic |
+| fc step between the two codes about 1 kHz | 27 °C, 1.8 V | 1.288 | 1.332 | 1.434 | % | transistors, extracted tsc_int1 |
+| fc step between the two codes about 1 kHz | tt, 10 mismatch samples | 1.329 |  | 1.357 | % | transistors, extracted tsc_int1 |
+| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 3.723 | 18.62 | 31.22 | % | transistors, extracted tsc_int1 |
+| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 3.276 | 23.16 | 46.73 | % | transistors, extracted tsc_int1 |
+| Loss into a sampling 2 pF next stage | 1 kHz | -0.009967 | -0.007393 | -0.004195 | dB | transistors, schematic |
+| Model against transistors, centre frequency | code 15 | -1.254 | -1.193 | -1.013 | % | model against extracted tsc_int1 |
+| Model against transistors, Q | code 15 | -0.6811 | -0.4683 | -0.2337 | % | model against extracted tsc_int1 |
+| Model against transistors, centre gain | code 15 | -0.0764 | -0.0202 | 0.0077 | dB | model against extracted tsc_int1 |
 <!-- end of electrical table -->
 
 ## Trim
@@ -153,23 +158,23 @@ what 640 would. The first two figures are at 27 °C and 1.8 V, and the last is a
 supply and temperature (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
-| Corner | Code found | fc at code 13 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
+| Corner | Code found | fc at code 15 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
 |---|---|---|---|---|
-| tt | 12 | 1008.1 | -0.52 | 994.8 |
-| ss_cold | 28 | 846.3 | -0.15 | 998.1 |
-| ff_hot | 1 | 1200.8 | -0.60 | 1000.9 |
-| tt sample 1 | 12 | 1016.8 | +0.34 | 1003.5 |
-| tt sample 2 | 13 | 994.7 | -0.53 | 994.7 |
-| tt sample 3 | 12 | 1011.3 | -0.19 | 998.1 |
-| tt sample 4 | 13 | 1005.8 | +0.58 | 1005.8 |
-| tt sample 5 | 13 | 1002.8 | +0.28 | 1002.8 |
-| tt sample 6 | 12 | 1009.0 | -0.42 | 995.8 |
-| tt sample 7 | 12 | 1013.5 | +0.02 | 1000.2 |
-| tt sample 8 | 13 | 998.6 | -0.14 | 998.6 |
-| tt sample 9 | 13 | 1000.3 | +0.03 | 1000.3 |
-| tt sample 10 | 14 | 988.4 | +0.15 | 1001.5 |
+| tt | 15 | 999.0 | -0.10 | 999.0 |
+| ss_cold | 28 | 841.0 | -0.62 | 996.5 |
+| ff_hot | 3 | 1186.3 | +0.51 | 1008.2 |
+| tt sample 1 | 16 | 985.2 | -0.08 | 999.2 |
+| tt sample 2 | 15 | 1002.2 | +0.21 | 1002.1 |
+| tt sample 3 | 15 | 1002.0 | +0.20 | 1002.0 |
+| tt sample 4 | 15 | 998.0 | -0.20 | 998.0 |
+| tt sample 5 | 16 | 986.7 | -0.08 | 999.2 |
+| tt sample 6 | 16 | 991.1 | +0.43 | 1004.3 |
+| tt sample 7 | 16 | 993.1 | +0.64 | 1006.4 |
+| tt sample 8 | 15 | 997.9 | -0.21 | 997.9 |
+| tt sample 9 | 16 | 990.4 | +0.38 | 1003.8 |
+| tt sample 10 | 15 | 1001.6 | +0.16 | 1001.6 |
 <!-- end of trim table -->
 
 ## Input range, offsets and noise
@@ -182,14 +187,14 @@ The output offset is not trimmed. It is the settled offset that the step fit fin
 output, less vcm, at the default code 15, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
 | Where | Output offset (mV) |
 |---|---|
-| tt | -0.52 |
-| ss_cold | -0.89 |
-| ff_hot | -0.19 |
-| tt, 10 mismatch samples | mean -2.11, sigma 5.87, from -10.23 to +6.44 |
+| tt | -0.26 |
+| ss_cold | -0.60 |
+| ff_hot | +0.05 |
+| tt, 10 mismatch samples | mean +0.41, sigma 4.70, from -7.66 to +10.73 |
 <!-- end of offset table -->
 
 The in-band output noise from 500 Hz to 2 kHz is an estimate from .noise of the blocks, folded as
@@ -251,7 +256,7 @@ Since the centre is proportional to τ, the width gives a coarse tuning of 12.5%
 default, on top of the 5-bit trim.
 
 <!-- logic table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
@@ -268,7 +273,7 @@ tsc_ladder4 is a fourth-order bandpass built from the same cells, a leapfrog of 
 terminated second-order Butterworth LC ladder transformed to a 400 Hz band about 1 kHz. Its target
 H(z) has its centre at 1004 Hz, a band from 815 to 1238 Hz, a 0.53 dB dip at the centre between
 two peaks of +1.04 dB, and a selectivity of 36.6 dB. It has the same pins as godtsc and drew
-8.35 µA at tt. Its phase-1 width tunes it, and its centre moves slightly faster than τ because
+8.35 µA at tt on the linear DAC (commit c310e90, not repeated on the ratio DAC). Its phase-1 width tunes it, and its centre moves slightly faster than τ because
 each resonator loop carries a full period of delay (1.73 times the centre for 1.67 times τ at tt).
 
 The ladder is specified for phase-1 widths of 6 to 10 master cycles (1.5 to 2.5 µs) at the default code 15.
@@ -278,16 +283,16 @@ input that keeps every state within ±150 mV of vcm is about 87 mV peak at the d
 ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
 
 <!-- ladder table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 8a78a84 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 13 | 35.77 | 36.75 | 37.9 | dB | transistors, schematic (ladder) |
-| Gain at the centre | 2 µs phase 1, code 13 | -0.7105 | 0.5184 | 2.042 | dB | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.4902 | -0.0465 | 0.0735 | % | transistors, schematic (ladder) |
-| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.3968 | -0.3766 | -0.2299 | dB | transistors, schematic (ladder) |
-| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.4361 | 0.4361 | 0.4361 | dB | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5353 | 0.5353 | 0.5353 | % | transistors, schematic (ladder) |
+| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 15 | 35.65 | 36.69 | 37.87 | dB | transistors, schematic (ladder) |
+| Gain at the centre | 2 µs phase 1, code 15 | -0.7819 | 0.4539 | 1.916 | dB | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.5855 | -0.0992 | 0.1245 | % | transistors, schematic (ladder) |
+| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.3687 | -0.3345 | -0.2423 | dB | transistors, schematic (ladder) |
+| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.3651 | 0.3651 | 0.3651 | dB | transistors, schematic (ladder) |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5885 | 0.5885 | 0.5885 | % | transistors, schematic (ladder) |
 | Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0001 | 0.0001 | 0.0001 | ns | transistors, schematic (ladder) |
 <!-- end of ladder table -->
 
