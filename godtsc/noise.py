@@ -247,7 +247,7 @@ def draw(levels, periods, generator, model=None, lead=LEAD_PERIODS):
     """Held-output noise of `periods` periods from independent white sequences at the injection points.
 
     levels maps a point to its rms a period in volts. Each sequence starts `lead` periods early,
-    and the lead-in is dropped, so the shaped parts are already in their steady state.
+    and those early periods are dropped, so the shaped parts are already in their steady state.
     """
     model = model or PeriodModel()
     total = np.zeros(periods)
