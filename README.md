@@ -45,7 +45,8 @@ integrator and summing circuits of that paper.
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
 made in a clean clone of commit 42f89d1 with an empty HOME, which ended SIGNOFF PASS (later commits
-change documents and add a row to the datasheet script's table, nothing that CI runs). The last column, added here, says which netlist made each figure.
+change documents, a docstring and the datasheet script's table, and the final commit's own clean-clone
+run is described under Verification). The last column, added here, says which netlist made each figure.
 "extracted tsc_int1" means the whole biquad with tsc_int1 as its drawn layout, extracted by signoff
 (capacitance only) with its parallel fingers merged into the finger-true form, and every other block
 as schematic (transistors with junction areas and estimated wire loads). signoff labels such rows
