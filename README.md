@@ -341,7 +341,10 @@ trim bench's 25 runs (three corners, four supply and temperature crossings at ea
 samples) are the largest share. On a 2-core machine the same processor time needs at least 54
 minutes of wall time, inside CI's 120-minute limit. Commit a0c1d4b, before the three-tone
 function bench, took 31.2 minutes and 135 processor-minutes in a clean clone on the same machine,
-while other simulations shared it, so that figure reads somewhat high.
+while other simulations shared it, so that figure reads somewhat high. A clean-clone run of commit 6e6b5d2,
+which adds documents and a docstring to 42f89d1, ended SIGNOFF PASS on both configurations with the
+same spec table, in 28.3 minutes of wall time and 119 processor-minutes: the same work reads about
+10% apart between runs on this machine.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
