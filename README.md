@@ -344,7 +344,9 @@ function bench, took 31.2 minutes and 135 processor-minutes in a clean clone on 
 while other simulations shared it, so that figure reads somewhat high. A clean-clone run of commit 6e6b5d2,
 which adds documents and a docstring to 42f89d1, ended SIGNOFF PASS on both configurations with the
 same spec table, in 28.3 minutes of wall time and 119 processor-minutes: the same work reads about
-10% apart between runs on this machine.
+10% apart between runs on this machine. The final code commit, 0fceabf (the finger bench's corners
+taken from the shared helper of tools/outside.py), ended SIGNOFF PASS on both configurations in a
+clean clone with the same spec table, in 27.5 minutes and 112 processor-minutes.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
