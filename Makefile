@@ -28,17 +28,22 @@ gmid: venv
 plot: venv
 	$(PYTHON) tools/plot_response.py
 
-# build/gds/tsc_int1.gds, the drawn first integrator, and its picture in doc/
-layout: venv
-	$(PYTHON) layout/tsc_int1.py build/gds/tsc_int1.gds
+# drawn blocks: build/gds/CELL.gds from layout/CELL.py, each on the shapes of layout/common.py
+DRAWN := tsc_int1 tsc_int2 tsc_sum tsc_sh tsc_dac
+layout: $(DRAWN:%=layout-%)
 
-# tsc_int1 extracted by signoff, with its parallel fingers merged for the whole-biquad benches
-extracted: layout
-	signoff extract signoff/tsc_int1.toml tsc_int1
-	$(PYTHON) tools/merge_fingers.py build/extracted/tsc_int1.spice build/extracted/tsc_int1_merged.spice
+layout-%: venv
+	$(PYTHON) layout/$*.py build/gds/$*.gds
+
+# each drawn block extracted by signoff, with its parallel fingers merged for the whole-biquad benches
+extracted: $(DRAWN:%=extracted-%)
+
+extracted-%: layout-%
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice build/extracted/$*_merged.spice
 
 layout-png: layout
-	$${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/tsc_int1.gds doc/tsc_int1_layout.png
+	for cell in $(DRAWN); do $${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # one device as separate fingers, one wide instance and the finger-true form, at the end corners and over samples
 fingers: venv
@@ -108,9 +113,10 @@ flow: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the drawn blocks first; a failing one does not stop the others
+CONFIGS := $(filter-out signoff/godtsc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml))) signoff/godtsc.toml
 signoff: venv extracted
-	signoff run signoff/tsc_int1.toml
-	signoff run signoff/godtsc.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
