@@ -10,7 +10,4 @@ xgm_v v1 vcm sum vbn vdd vss tsc_gm fingers=1
 * written finger-true, so the 1:3 ratio holds at every corner.
 xload vcm sum sum vbn vdd vss tsc_gm fingers=3
 
-* estimated wire load of the summing node
-cw_sum sum vss 15f
-
 .ends tsc_sum
