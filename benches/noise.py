@@ -16,7 +16,7 @@ from godtsc.command import run, say  # noqa: E402
 from godtsc.spice import SimulationError, run_deck  # noqa: E402
 
 LEVELS = ("tsc_int1", "tsc_int2", "tsc_sum", "tsc_sh")
-DRAWN = re.compile(r"(?ims)^\.subckt\s+tsc_int1\b.*?^\.ends\b[^\n]*\n?")
+DRAWN = re.compile(r"(?ims)^\.subckt\s+(tsc_int1|tsc_int2|tsc_sum|tsc_sh)\b.*?^\.ends\b[^\n]*\n?")
 ANALYSES = ("gm_int1", "hold_int1", "gm_int2", "hold_int2", "hold_out", "out")
 CHOLD = 1e-12
 
@@ -66,13 +66,14 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
-    # The noise of each block is grouped by schematic instance names, so a drawn tsc_int1 is
+    # The noise of each block is grouped by schematic instance names, so every drawn level is
     # replaced by its schematic here. Its devices have the same sizes; its wiring is left out.
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     leaves = folder / "leaf_cells.spice"
     leaves.write_text(DRAWN.sub("", netlist))
-    if leaves.read_text() != netlist:
-        say("tsc_int1 is taken as its schematic, not its extraction")
+    drawn = [match.group(1).lower() for match in DRAWN.finditer(netlist)]
+    if drawn:
+        say(f"{', '.join(drawn)} taken as schematics, not as extractions")
     spectra = simulate(folder, header, leaves.resolve())
 
     say("estimate from .noise of the blocks, biased from a 44 nA tail diode and a vcm source; no transient noise run")

@@ -18,6 +18,8 @@ xdump u2 dump vbn vdd vss tsc_dump fingers=6
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.85 pF in all because the buffer input, the dump load, the closed switch
 * and the wires add about 0.15 pF on the integrating node at tt, and k is set by the total.
+* Drawn and extracted, u2 reads 10.014 pF at tt with phase 1 closed (the drawn tsc_int1 reads 10.017 pF
+* on u1), so the units stay as sized.
 xcint1 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94
 xcint2 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94
 xcint3 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94
@@ -35,12 +37,5 @@ xhp hold p2b v2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 
 * Chold, 1 pF
 xchold v2 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* estimated wire loads
-cw_steer steer vss 15f
-cw_dump dump vss 10f
-cw_u2 u2 vss 20f
-cw_hold hold vss 10f
-cw_v2 v2 vss 15f
 
 .ends tsc_int2
