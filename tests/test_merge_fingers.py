@@ -58,3 +58,22 @@ def test_dummy_dropped_and_capacitor_kept():
     assert transistors == 5
     assert "C0 a vss 1.5f" in kept
     assert not any(line.startswith("X3") for line in kept)
+
+
+def test_spice_scale_suffixes_are_read():
+    from merge_fingers import number
+    assert number("4.92344k") == pytest.approx(4923.44)
+    assert number("2.5MEG") == pytest.approx(2.5e6)
+    assert number("3m") == pytest.approx(3e-3)
+    assert number("1.16") == pytest.approx(1.16)
+    assert number("-2e-3") == pytest.approx(-2e-3)
+    for garbled in ("4.9x", "k", "", "1.2.3"):
+        with pytest.raises(ValueError):
+            number(garbled)
+
+
+def test_junction_with_suffix_is_summed_in_its_own_units():
+    lines = ["X0 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=1 as=1 pd=1k ps=2",
+             "X1 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=1 as=1 pd=3 ps=2"]
+    _, devices, _, _ = merge(lines)
+    assert "pd=501.5" in devices[0]
