@@ -22,8 +22,4 @@ xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xbuf_out hold out vbn vdd vss tsc_buf fingers=24
 xcfix_out out vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* estimated wire loads
-cw_track track vss 10f
-cw_hold hold vss 10f
-
 .ends tsc_sh
