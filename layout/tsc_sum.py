@@ -13,12 +13,12 @@ CHANNEL = ["vdd", "u1", "v1", "vcm", "vbn", "u_dn", "v_dn", "l_dn", "vss", "sum"
 block.channel(CHANNEL, -1.2)
 PORTS = ["u1", "v1", "sum", "vcm", "vbn", "vdd", "vss"]
 
-# load fingers at both ends and in the middle, so the three share a centroid with the two inputs
-PATTERN = "lulvl"
+# mirrored about the middle, so the load and both inputs share one centroid
+PATTERN = "lulvllvlul"
 SIDES = {"u": {"inp": "u1", "inn": "vcm", "a": "u_dn", "b": "sum"},
          "v": {"inp": "v1", "inn": "vcm", "a": "v_dn", "b": "sum"},
          "l": {"inp": "vcm", "inn": "sum", "a": "l_dn", "b": "sum"}}
-TAPS = (2, 3)
+TAPS = (3, 7)
 
 # pair stack: 1/0.5 top, then four 0.42/16 in series, inner nodes on buses over the long gates
 STACK = [(1.0, [0.5]), (0.42, [16.0] * 4)]
@@ -67,17 +67,17 @@ y = ptap(y)
 # mirrors in one nwell, each side's diode beside its output
 y += 1.5
 well = y
-MIRROR = [(1.0, [8.0] * 3)]
+MIRROR = [(1.0, [8.0] * 6)]
 y = ntap(y)
 y = block.dummy(y, 0.0, MIRROR, "p", "vdd", 0.61)
-y = block.fingers(y, 0.0, 1.0, 8.0, 1, "p", "u_dn", "vdd", "u_dn")
-y = block.fingers(y, 0.0, 1.0, 8.0, 1, "p", "u_dn", "vdd", "sum")
+y = block.fingers(y, 0.0, 1.0, 8.0, 2, "p", "u_dn", "vdd", "u_dn")
+y = block.fingers(y, 0.0, 1.0, 8.0, 2, "p", "u_dn", "vdd", "sum")
 y = ntap(y)
-y = block.fingers(y, 0.0, 1.0, 8.0, 3, "p", "l_dn", "vdd", "l_dn")
-y = block.fingers(y, 0.0, 1.0, 8.0, 3, "p", "l_dn", "vdd", "sum")
+y = block.fingers(y, 0.0, 1.0, 8.0, 6, "p", "l_dn", "vdd", "l_dn")
+y = block.fingers(y, 0.0, 1.0, 8.0, 6, "p", "l_dn", "vdd", "sum")
 y = ntap(y)
-y = block.fingers(y, 0.0, 1.0, 8.0, 1, "p", "v_dn", "vdd", "v_dn")
-y = block.fingers(y, 0.0, 1.0, 8.0, 1, "p", "v_dn", "vdd", "sum")
+y = block.fingers(y, 0.0, 1.0, 8.0, 2, "p", "v_dn", "vdd", "v_dn")
+y = block.fingers(y, 0.0, 1.0, 8.0, 2, "p", "v_dn", "vdd", "sum")
 y = block.dummy(y, 0.0, MIRROR, "p", "vdd", 0.61)
 y = ntap(y)
 block.nwell(-0.8, well - 0.3, WIDTH + 0.2, y - 0.3)
