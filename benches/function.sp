@@ -1,7 +1,4 @@
 * godtsc function: tone gains at the default code
-.include $ROOT/cells/tsc_int2.spice
-.include $ROOT/cells/tsc_sum.spice
-.include $ROOT/cells/tsc_sh.spice
 .include $ROOT/cells/tsc_biquad.spice
 .include $ROOT/benches/fixture.sp
 

@@ -1,5 +1,4 @@
 * int2: step of u2 per phase 1 for 10 mV on v1, and its leak a period (tsc_int2 alone)
-.include $ROOT/cells/tsc_int2.spice
 .include $ROOT/benches/sources.sp
 
 x_dac iref trim4 trim3 trim2 trim1 trim0 imaster icm vdd 0 tsc_dac

@@ -1,7 +1,4 @@
 * godtsc sampled load: a next stage that samples out in phase 2 and is reset in phase 1
-.include $ROOT/cells/tsc_int2.spice
-.include $ROOT/cells/tsc_sum.spice
-.include $ROOT/cells/tsc_sh.spice
 .include $ROOT/cells/tsc_biquad.spice
 .include $ROOT/benches/fixture.sp
 

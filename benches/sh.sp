@@ -1,5 +1,4 @@
 * tsc_sh: lag, settled held error, the held output under a 2 pF next stage and the output buffer's time constant
-.include $ROOT/cells/tsc_sh.spice
 .param step=0.03
 .param vic=0.95
 

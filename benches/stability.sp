@@ -5,8 +5,6 @@
 * A small step on the same circuits gives the overshoot as a cross-check.
 * Each dump load is a follower of the same kind (its dump-side gate is on its drain inside tsc_dump). It is
 * read from u in the same way as a cross-check, and opened on a copy of its devices for its margin.
-.include $ROOT/cells/tsc_int2.spice
-.include $ROOT/cells/tsc_sh.spice
 .param vcm=0.95
 
 vdd vdd 0 {vdd}

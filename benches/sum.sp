@@ -1,6 +1,4 @@
 * godtsc summing stage: gains from u1 and v1, summing-node time constant and capacitance
-.include $ROOT/cells/tsc_sum.spice
-.include $ROOT/cells/tsc_sh.spice
 
 vdd vdd 0 {vdd}
 
