@@ -17,13 +17,13 @@ xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 xdump u1 dump vbn vdd vss tsc_dump fingers=9
 
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
-* The units are trimmed to 9.83 pF in all because the buffer input, the dump load, the closed switch
-* and the wiring load the integrating node too (0.17 pF estimated before the core was drawn), and k
-* is set by the total.
-xcint1 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
-xcint2 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
-xcint3 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
-xcint4 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.91 l=34.91
+* The units are trimmed to 9.62 pF in all because the buffer input, the dump load, the closed switch,
+* the wiring and the summing stage's two input fingers load the integrating node too, and k is set by
+* the total. With the drawn blocks, u1 then carries the 10.01 pF that u2 does, so k21/k11 stays 6/4.
+xcint1 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.53 l=34.53
+xcint2 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.53 l=34.53
+xcint3 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.53 l=34.53
+xcint4 u1 vss sky130_fd_pr__cap_mim_m3_1 w=34.53 l=34.53
 
 * hold buffer, 11 fingers (484 nA)
 xbuf u1 hold vbn vdd vss tsc_buf fingers=11

@@ -64,12 +64,12 @@ xsp_d steer p1 dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 xdump u3 dump vbn vdd vss tsc_dump fingers=8
 
 * Cint, four MIM units
-* 9.84 pF in all, between tsc_int1 and tsc_int2, because the 8-finger dump load puts a little less
-* on u3 than the 9-finger one on u1.
-xcint1 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
-xcint2 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
-xcint3 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
-xcint4 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
+* 9.75 pF in all: the 8-finger dump load puts a little less on u3 than the 9-finger one on u1, and the
+* summing stage's second input finger, drawn, about 0.09 pF more.
+xcint1 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.76 l=34.76
+xcint2 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.76 l=34.76
+xcint3 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.76 l=34.76
+xcint4 u3 vss sky130_fd_pr__cap_mim_m3_1 w=34.76 l=34.76
 
 * hold buffer
 xbuf u3 hold vbn vdd vss tsc_buf fingers=11

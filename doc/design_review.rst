@@ -294,9 +294,12 @@ a per-period model of the ladder found P1 to P5.
      - Drawing the rest of the macro finger by finger would take a whole-biquad period from about
        0.6 s to about 3.3 s of processor time.
      - serious for the next step
-     - Not covered yet: no further block is drawn. The whole-biquad benches take the merged
-       finger-true extraction of tsc_int1.
-     - not covered yet.
+     - tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac are drawn. Each has a configuration of its
+       own that judges its finger-by-finger extraction, and the whole-biquad benches take every one
+       merged into the finger-true form (tools/merge_fingers.py), which keeps the schematic's device
+       count. t_p at tt went from 0.40 s with tsc_int1 alone drawn to 0.50 s with all five.
+     - README's verification section (t_p before and after, CI's wall and processor time);
+       ``make extracted``.
    * - P1
      - A ratio DAC with A = B = 78 shifts the range up and leaves ff_hot at code 0 only 1.8 to 1.9%
        under 1 kHz.

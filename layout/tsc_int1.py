@@ -149,7 +149,7 @@ y = ntap(y)
 rect("nwell", -0.8, well - 0.3, WIDTH + 0.2, y - 0.3)
 
 # capacitors: the fixed load and Chold under Cint, a 2 x 2 block level with the switches
-CINT, CHOLD, CFIX, GAP = 34.91, 22.21, 15.66, 2.0
+CINT, CHOLD, CFIX, GAP = 34.53, 22.21, 15.66, 2.0
 left = WIDTH + 3.0
 bottom = 1.0
 cint_bottom = snap(u1_line - CINT - GAP / 2)

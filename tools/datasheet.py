@@ -25,9 +25,10 @@ BEFORE, AFTER = 8, 64
 STEP_V = 0.01
 DEFAULT = f"code {DEFAULT_CODE}"
 
-EXTRACTED = "transistors, extracted tsc_int1"
+EXTRACTED = "transistors, five blocks extracted"
+DAC = "transistors, extracted tsc_dac, schematic tsc_bias"
 SCHEMATIC = "transistors, schematic"
-LADDER = "transistors, schematic (ladder)"
+LADDER = "transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted"
 
 # row, parameter, conditions, source
 ROWS = [
@@ -45,20 +46,20 @@ ROWS = [
     ("function_corners", "Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz", f"{DEFAULT}, three 10 mV tones", EXTRACTED),
     ("buffer_stability", "Phase margin of the buffers and dump loops", "real loads, hold switch open and closed", EXTRACTED),
     ("noise", "Output noise, 500 Hz to 2 kHz", f".noise estimate, {DEFAULT}", "transistors, schematic (estimate)"),
-    ("charge_extracted", "Integrator charge per phase 1, extracted against schematic", "", "extracted tsc_int1"),
-    ("vcm_window", "vcm, lowest over every code", "0 to 70 °C, 1.62 to 1.98 V", SCHEMATIC),
-    ("vcm_window_high", "vcm, highest over every code", "0 to 70 °C, 1.62 to 1.98 V", SCHEMATIC),
-    ("dac_span", "imaster at code 31 over code 0", "", SCHEMATIC),
-    ("dac_dnl", "Trim DAC DNL", "", SCHEMATIC),
-    ("dac_step", "Largest step of imaster between adjacent codes", "", SCHEMATIC),
+    ("charge_extracted", "Integrator charge per phase 1, extracted against schematic", "", "merged extraction of tsc_int1 against its schematic"),
+    ("vcm_window", "vcm, lowest over every code", "0 to 70 °C, 1.62 to 1.98 V", DAC),
+    ("vcm_window_high", "vcm, highest over every code", "0 to 70 °C, 1.62 to 1.98 V", DAC),
+    ("dac_span", "imaster at code 31 over code 0", "", DAC),
+    ("dac_dnl", "Trim DAC DNL", "", DAC),
+    ("dac_step", "Largest step of imaster between adjacent codes", "", DAC),
     ("trim_bracket_step", "fc step between the two codes about 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("trim_bracket_step_mismatch", "fc step between the two codes about 1 kHz", "tt, 10 mismatch samples", EXTRACTED),
     ("trim_range_low", "fc at code 0 under 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("trim_range_high", "fc at code 31 over 1 kHz", "27 °C, 1.8 V", EXTRACTED),
-    ("sampled_load_loss", "Loss into a sampling 2 pF next stage", "1 kHz", SCHEMATIC),
-    ("model_agreement", "Model against transistors, centre frequency", DEFAULT, "model against extracted tsc_int1"),
-    ("model_q_agreement", "Model against transistors, Q", DEFAULT, "model against extracted tsc_int1"),
-    ("model_gain_agreement", "Model against transistors, centre gain", DEFAULT, "model against extracted tsc_int1"),
+    ("sampled_load_loss", "Loss into a sampling 2 pF next stage", "1 kHz", EXTRACTED),
+    ("model_agreement", "Model against transistors, centre frequency", DEFAULT, "model against transistors, five blocks extracted"),
+    ("model_q_agreement", "Model against transistors, Q", DEFAULT, "model against transistors, five blocks extracted"),
+    ("model_gain_agreement", "Model against transistors, centre gain", DEFAULT, "model against transistors, five blocks extracted"),
 ]
 
 LADDER_ROWS = [
