@@ -18,8 +18,8 @@ xdump u2 dump vbn vdd vss tsc_dump fingers=6
 * Cint, four equal MIM units (2 fF/um^2 on (W + 0.15) * (L + 0.15) at the nominal corner)
 * The units are trimmed to 9.85 pF in all because the buffer input, the dump load, the closed switch
 * and the wires add about 0.15 pF on the integrating node at tt, and k is set by the total.
-* Drawn and extracted, u2 reads 10.014 pF at tt with phase 1 closed (the drawn tsc_int1 reads 10.017 pF
-* on u1), so the units stay as sized.
+* Drawn and extracted, u2 reads 10.01 pF at tt with phase 1 closed, as u1 of the drawn tsc_int1 does
+* with the summing stage on it, so the units stay as sized.
 xcint1 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94
 xcint2 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94
 xcint3 u2 vss sky130_fd_pr__cap_mim_m3_1 w=34.94 l=34.94

@@ -181,7 +181,7 @@ every failure is on the pending list.
 | tsc_dump | dump load: a short low-threshold pair, diode-connected on the dump side, on the tsc_gm tail unit; `fingers` fingers |
 | tsc_int1 | gm_a (4 fingers) and gm_b (5) into one steering node, the dump load (9), Cint, the hold buffer, switch and Chold |
 | tsc_int2 | gm_c (6), the dump load (6), Cint, the hold buffer, switch and Chold |
-| tsc_sum | two one-finger transconductors into a three-finger diode-connected load |
+| tsc_sum | two two-finger transconductors into a six-finger diode-connected load |
 | tsc_sh | track buffer, phase-1 switch, 1 pF hold capacitor and an output buffer that drives `out` for the whole period |
 | tsc_dac | ratio DAC: a fixed 32-unit NMOS diode that takes iref and gives icm and, through a PMOS copy, the ratio input; 78 fixed units on the output, 78 on the input diode and binary groups of 1 to 16 units steered between them by the trim bits and their complements |
 | tsc_bias | PMOS master diode and vbn copy (2/16 fingers, 55 and 13), the vbn diode as a stack of two halves of ten tail units, vcm from an NMOS diode stack beside a PMOS diode, fed 1:2 from icm |
@@ -215,18 +215,35 @@ The circuit departs from the first plan in the following places:
   slow end 1.93% short of the 2.2% margin on the finger-true cells, so both groups are 78
   (doc/notes/ratio-dac-centre.md). The master mirror and the vbn diode have four times their first
   area.
+- The summing stage is twice the planned size, two fingers on each input into a six-finger load.
+  Drawn, its node carries about 120 fF of wiring, mostly the field poly of the long gates, and the
+  planned 1:1:3 stage left its time constant at 0.53 µs at ss_cold, over a quarter of phase 1
+  (doc/notes/summing-node-drawn.md). The stage draws 0.44 µA.
+- Cint of tsc_int1 is 9.62 pF of MIM, against 9.85 pF in tsc_int2, because u1 also carries the
+  summing stage's inputs. Both integrating nodes then hold 10.0 pF as drawn, so k21/k11 stays 6/4.
 - Every multi-finger kit device is written finger-true, as one instance of the finger's width with
   m = mult = N and one finger's junctions. The kit scales a corner's threshold shift, and for
   nfet_01v8 the mismatch too, by the instance width, so a device written as one instance of the
   total width reads the corners closer together than its drawn fingers do
   (doc/notes/finger-true-netlists.md, `make fingers`).
 
-The drawn tsc_int1 (layout/tsc_int1.py, `make layout`) places gm_a (4 fingers) and gm_b (5) in one
-common-centroid row (B A B A B A B A B) with each finger's two pair sides interleaved, and the nine
-tails in a row of their own under the same pattern. Both rows are closed by dummies. The dump pair,
-the hold buffer and the PMOS mirrors have rows of their own, also closed by dummies. Cint is four MIM
-units in a 2 × 2 block with u1 on the top plates, and the switches sit next to the u1 bus, away from
-the clock lines.
+### Layout
+
+Five blocks are drawn: tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac. Each is one short gdstk
+script in layout/ on the shapes of layout/common.py (the kit's layer table, a multi-finger device
+strip with its contacts, dummies, tap bars, via stacks and MIM units). A script places its devices
+at hand-chosen coordinates and takes every terminal on a straight met1 stub to a channel of vertical
+met2 buses. `make layout` writes build/gds/CELL.gds for each block, and no GDS is committed. Every
+kit device is drawn as fingers of the width its schematic gives one finger, and every port is
+labelled on met2 in the block's top cell.
+
+| Block | Matching |
+|---|---|
+| tsc_int1 | gm_a (4 fingers) and gm_b (5) in one common-centroid row (B A B A B A B A B), each finger's two pair sides interleaved, the nine tails in a row of their own under the same pattern; dump, hold-buffer and mirror rows closed by dummies; Cint as a 2 × 2 block of MIM units with u1 on the top plates, the switches beside the u1 bus and away from the clock lines |
+| tsc_int2 | gm_c's six fingers with their pair sides side by side (AB BA AB, then BA AB BA), the tails under the same pattern; dump and hold-buffer rows closed by dummies; Cint 2 × 2 with its top plates meeting at the block's centre, level with the lowest u2 gate; the clock buses at the far side of the channel from u2 |
+| tsc_sum | the inputs and the load in the mirrored pattern l u l v l l v l u l, so all three share one centroid, each finger's pair sides interleaved and the tails under the same pattern; the mirrors in one nwell |
+| tsc_sh | each buffer's pair in 12-finger rows in the order A B B A, closed by dummies; the sample switch beside its 1 pF unit in a band between the two buffers, with p1 and p1b at the far side of the channel, so no clock wire crosses the hold bus |
+| tsc_dac | the 229 units (a 4/20 nfet_01v8 under its 4/1 low-threshold cascode, on one gate bar) in a 7 × 33 array inside a ring of dummy units; the one-unit group at the centre cell and every other group in point-symmetric pairs spread along a serpentine, so that each group's centroid is the array's centre (the script asserts it); column buses on met2 joined by met3 straps; the PMOS pair of 16 and 64 fingers interleaved in an nwell of its own |
 
 The notes in doc/notes/ give the cause and the fix of each design failure met on the way.
 

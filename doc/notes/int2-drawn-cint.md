@@ -20,3 +20,7 @@ from `signoff extract signoff/tsc_int2.toml tsc_int2`.
 
 The drawn node is 0.14% over 10 pF and 0.03% under the drawn first integrator, so k21 over k11
 keeps its 6/4 and the units were not resized.
+
+Once the summing stage was doubled (doc/notes/summing-node-drawn.md), u1 carried 0.21 pF more than u2
+with the summing stage on it, as the model bench's capacitance deck reads it. tsc_int1's units were cut
+from 34.91 to 34.53 um instead, and that deck then reads 10.013 pF on both nodes at tt.
