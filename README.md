@@ -285,10 +285,10 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | current | deck | supply current averaged over five periods, at code 15 and at code 31 |
 | stability | deck | loop gain of every buffer with its real loads, switch open and closed, and of both dump loops opened inside tsc_dump |
 | range | command | fc at codes 0 and 31 at 27 °C and 1.8 V |
-| noise | command | .noise of the blocks, folded as sampled data and carried to the output, 500 Hz to 2 kHz (an estimate; tsc_int1 as schematic) |
+| noise | command | .noise of the blocks, folded as sampled data and carried to the output, 500 Hz to 2 kHz (an estimate; the drawn blocks taken as their schematics) |
 | trim | command | trim search at 27 °C and 1.8 V, then a step fit with the code held at the run's supply and temperature; also the fc step between the two codes about 1 kHz and the supply current at the trimmed code |
 | thd | command | trim search, then a 20 mV tone at 1 kHz, 100 periods before 250 held samples |
-| charge | command | step per phase 1 and leak a period of tsc_int1, drawn against schematic |
+| charge | command | step per phase 1 and leak a period of tsc_int1 (and, in its own configuration, of tsc_int2), drawn against schematic |
 | dac, switch | deck | DAC span, largest step, DNL against the ratio law, monotonicity and vcm over every code; switch on-conductance over vcm ± 150 mV and off-leakage |
 | sampled_load | deck | a 2 pF next stage that samples `out` in phase 2 and is reset in phase 1 |
 | fit_noise | command | the production trim reading on 1000 synthesized trains of 640 steps, with noise drawn at the noise bench's ff_hot levels through the per-period model; no circuit, so no corner |
@@ -299,7 +299,8 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | logic | command | the phase generator's self-checking testbench around the model (Verilator) and its reset test (Icarus); no corner |
 | flow | command | the phase generator through the stock OpenROAD flow, timed at the slow and fast libraries; no corner |
 | gm_dc | deck | a finger's gm, gm/gds and headroom, and the gm of 4 fingers over four times one (row finger_scaling) |
-| bias, sh, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
+| sh | deck | the sample-and-hold alone: the lag of the sample behind a phase-1 ramp, the held error on a settled sum, the held output under a 2 pF next stage and the output buffer's time constant (rows in signoff/tsc_sh.toml) |
+| bias, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
 the reference H(z), with and without the output lag and with 150 µV rms of seeded white noise, the
@@ -308,19 +309,22 @@ reach 1 kHz, the production trim reading (averaging, turned-over records, refuse
 reading, the finger merge, the finger bench's judging, and the errors raised for a truncated record
 and for a missing or garbled simulation output or supply-current line. One case runs the whole
 biquad in ngspice for ten periods. Further cases check the model's parameter files, the logic and
-flow reports, and the ladder's fit. signoff then plants seven faults in copies
+flow reports, and the ladder's fit. signoff then plants nine faults in copies
 of the project, each a slip that a designer could make:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | swapped_denominator, flipped_a1, halved_clock | the trim fit's coefficients swapped, a1's sign flipped, the clock halved | the pytest cases |
-| k21_inputs_swapped | the k21 transconductor's inputs swapped in tsc_int2 | the row function_typical |
-| gm_c_five_fingers | gm_c in tsc_int2 drawn with five fingers where six are meant | the row model_k21_ratio |
+| k21_inputs_swapped | the k21 transconductor's inputs swapped in tsc_int2, in its schematic and its layout | the row function_typical |
+| gm_c_five_fingers | gm_c in tsc_int2 written and drawn with five fingers where six are meant | the row model_k21_ratio |
 | ladder_shunt_fingers | the ladder's shunt-tank feedback drawn with six fingers where five are meant | the row ladder_shape |
 | nonoverlap_short | the phase generator's non-overlap count one cycle short | the row logic_bench |
 
-signoff/tsc_int1.toml plants a mistyped finger pattern in the layout script, which its LVS must
-catch.
+| finger_pattern_typo (signoff/tsc_int1.toml) | the transconductor row's finger pattern mistyped in layout/tsc_int1.py, so gm_a gets five fingers and gm_b four | LVS of tsc_int1 |
+| dac_unit_in_group3 (signoff/tsc_dac.toml) | one unit of the DAC's 16 group wired to the 8 group's mid node and drain bus in layout/tsc_dac.py | LVS of tsc_dac |
+
+Both faults of tsc_int2 are slips made alike in the schematic and the layout, so the drawn cell still
+matches and only the rows see them; their build step re-extracts tsc_int2 in the copy.
 
 The gm_c fault moves the model. In the run named under Results, the model bench of the patched
 copy read k21 at 0.2210 against 0.2652 (−16.7%) at tt, k21/k11 at 1.263 to 1.268 over the three
@@ -534,5 +538,6 @@ and the default width is a bench of its own so that the two run side by side.
 | flow/ | the phase generator's configuration of the stock OpenROAD flow |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for the planted faults |
 | tools/ | the gm/ID sweep, the layout merge, the datasheet's tables and plots, the model records and the transistor sweeps |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | one gdstk script a drawn block, and the shapes they share (common.py) |
+| signoff/ | the sign-off configurations (the whole biquad and each drawn block), the locked limits and the pending list |
 | doc/ | the design review table and notes on design failures |
