@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv fingers trim-step gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
+.PHONY: all typical venv period-time fingers trim-step gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
 
 all: typical
 
@@ -44,6 +44,10 @@ extracted-%: layout-%
 
 layout-png: layout
 	for cell in $(DRAWN); do $${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# t_p, the processor time of one whole-biquad period at tt, from one 73-period step run
+period-time: venv extracted
+	$(PYTHON) tools/period_time.py
 
 # one device as separate fingers, one wide instance and the finger-true form, at the end corners and over samples
 fingers: venv
