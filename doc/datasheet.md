@@ -71,9 +71,10 @@ the centre by the same ratio, and tsc_phase_gen below makes the clock with a pro
 
 Figures come from `signoff run signoff/godtsc.toml` at the tt (27 °C, 1.8 V), ss_cold (ss, 0 °C,
 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C) corners, with supply and
-temperature crossings for the drift row and ten mismatch samples at tt. "Extracted tsc_int1" means
-the whole biquad on transistors with the drawn first integrator as its capacitance extraction and
-every other block as schematic. Min and max are taken over every corner and sample of the row, and
+temperature crossings for the drift row and ten mismatch samples at tt. "Five blocks extracted"
+means the whole biquad on transistors with tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as their
+capacitance extractions, fingers merged into the finger-true form, and tsc_bias, tsc_clk and the
+top-level wiring as schematic. Min and max are taken over every corner and sample of the row, and
 typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
@@ -210,7 +211,7 @@ model.
 ![Trimmed response at the three corners](response.png)
 
 The trimmed response at tt, ss_cold and ff_hot, from the H(z) fitted to the trim bench's held
-step record at the code found (transistors, extracted tsc_int1), against the reference H(z).
+step record at the code found (transistors, five blocks extracted), against the reference H(z).
 
 ![fc against code](fc_code.png)
 
@@ -300,8 +301,12 @@ From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
 
 - Noise is an estimate from .noise of the blocks, folded as sampled data, since ngspice has no
   periodic noise analysis and its devices are silent in transient. No transient noise run was made.
-- Only tsc_int1 is drawn. Every other block, and the ladder, is simulated as schematic with
-  estimated wire loads, and no layout of the whole macro exists.
+- tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac are drawn and simulated as extracted
+  (capacitance only, no wire resistance). tsc_bias and tsc_clk are schematics, the wiring between
+  the blocks is the top level's estimated wire loads, and no layout of the whole macro exists. The
+  ladder's own integrators (int1 and int3) are schematics.
+- The noise estimate takes the drawn blocks as their schematics, because it groups the noise by
+  schematic instance, so their wiring is left out of it.
 - Mismatch was run on ten samples at tt in the sign-off run and on ten samples at each end corner
   outside it. The model's trim over 300 draws uses sigmas measured at tt, which are smaller at the
   end corners than the transistor samples showed.
