@@ -117,20 +117,12 @@ flow: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/: the drawn blocks' short runs beside the whole biquad's, their
-# reports printed after it; a failing one does not stop the others
-BLOCK_CONFIGS := $(filter-out signoff/godtsc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+# every configuration in signoff/, the drawn blocks first; a failing one does not stop the others
+# They run one after another: beside the whole biquad's run they cost more processor time than
+# they save in wall time.
+CONFIGS := $(filter-out signoff/godtsc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml))) signoff/godtsc.toml
 signoff: venv extracted
-	mkdir -p build/logs && rm -f build/logs/*.status
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
-	done; \
-	status=0; signoff run signoff/godtsc.toml || status=1; wait; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
-	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
-	done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

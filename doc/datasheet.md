@@ -230,12 +230,29 @@ code 31 reads -64.1 dBc at 20 mV and reaches -40 dBc at 79 mV peak.
 ![Ladder response at three widths](ladder_response.png)
 
 The fourth-order ladder at tt with its phases from tsc_phase_gen, at phase-1 widths of 6, 8 and 10
-master cycles, from the H(z) fitted to each held record (transistors, schematic), against the
-ideal ladder.
+master cycles, from the H(z) fitted to each held record (transistors: the ladder's own integrators
+as schematics, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted), against the ideal ladder.
 
-![tsc_int1 as drawn](tsc_int1_layout.png)
+## Layout
 
-The drawn first integrator, 40,194 µm².
+Five blocks are drawn, each signed off alone (DRC in KLayout and Magic, LVS, and rows of its own on
+its extraction at tt, ss_cold and ff_hot). Area and wiring capacitance are signoff's figures from
+the clean-clone CI run of commit 42324f3. The wiring is Magic's extracted capacitance, finger by
+finger, beside the devices.
+
+| Block | Area | Wiring | Rows on the extracted block (worst corner) |
+|---|---|---|---|
+| tsc_int1 | 40,003 µm² | 1,430 fF | charge per phase 1 against the schematic -0.67% (±3%) |
+| tsc_int2 | 33,391 µm² | 1,050 fF | charge per phase 1 against the schematic -0.53% (±3%) |
+| tsc_sum | 10,727 µm² | 880 fF | gains -0.72% (±1.2%), time constant 0.41 µs (0.5 µs at most) |
+| tsc_sh | 20,268 µm² | 1,042 fF | held error -0.80% (±1%), next-stage pull 0.024% (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs (0.25 µs at most) |
+| tsc_dac | 77,478 µm² | 6,227 fF | largest step 2.219% (2.3% at most), monotonic |
+
+![tsc_int1 as drawn](tsc_int1_layout.png) ![tsc_int2 as drawn](tsc_int2_layout.png) ![tsc_sum as drawn](tsc_sum_layout.png)
+
+![tsc_sh as drawn](tsc_sh_layout.png) ![tsc_dac as drawn](tsc_dac_layout.png)
+
+tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as drawn, each at its own scale.
 
 ## Phase generator
 
