@@ -297,7 +297,7 @@ a per-period model of the ladder found P1 to P5.
      - tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac are drawn. Each has a configuration of its
        own that judges its finger-by-finger extraction, and the whole-biquad benches take every one
        merged into the finger-true form (tools/merge_fingers.py), which keeps the schematic's device
-       count. t_p at tt went from 0.40 s with tsc_int1 alone drawn to 0.50 s with all five.
+       count. t_p at tt went from 0.389 s with tsc_int1 alone drawn to 0.433 s with all five.
      - README's verification section (t_p before and after, CI's wall and processor time);
        ``make extracted``.
    * - P1

@@ -80,12 +80,13 @@ def table(results, title, run):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=10)
-    parser.add_argument("--drawn", action="store_true", help="with the drawn and extracted tsc_int1")
+    parser.add_argument("--drawn", action="store_true", help="with the drawn blocks extracted")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
 
     kind = "drawn" if arguments.drawn else "schematic"
-    description = "drawn and extracted, with its fingers merged" if arguments.drawn else "as its schematic"
+    description = ("the drawn blocks extracted, with their fingers merged" if arguments.drawn
+                   else "every level as its schematic")
     text = configuration("trim on mismatch samples at the slow and fast corners, outside sign-off", "trim",
                          "python3 benches/trim.py", arguments.drawn, ROW.format(samples=arguments.samples))
     folder = ROOT / "build" / "corner_mismatch" / kind
@@ -101,8 +102,8 @@ def main():
         return 1
 
     run = (f"`make corner-mismatch{'-drawn' if arguments.drawn else ''}` on commit {describe_commit()}: the trim bench "
-           f"on {arguments.samples} mismatch samples at each corner, tsc_int1 {description}.")
-    title = "With the drawn and extracted tsc_int1" if arguments.drawn else "With the schematic tsc_int1"
+           f"on {arguments.samples} mismatch samples at each corner, {description}.")
+    title = "With the drawn blocks extracted" if arguments.drawn else "With every block as its schematic"
     print(table(results, title, run))
     return 0
 

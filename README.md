@@ -3,7 +3,7 @@
 godtsc is a second-order bandpass filter for the carrier channel of an AC-excited bridge sensor,
 built as a transconductor switched-capacitor (TSC) hard macro on sky130A. It is centred at 1 kHz
 with a Q of 2 and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and
-draws 7.3 µA at the typical corner. A 5-bit trim word, found by a production trim search, holds the centre within 1%.
+draws 7.5 µA at the typical corner. A 5-bit trim word, found by a production trim search, holds the centre within 1%.
 
 The filter realizes
 
@@ -44,72 +44,73 @@ integrator and summing circuits of that paper.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 42f89d1 with an empty HOME, which ended SIGNOFF PASS (later commits
-change documents, a docstring and the datasheet script's table, and the final commit's own clean-clone
-run is described under Verification). The last column, added here, says which netlist made each figure.
-"extracted tsc_int1" means the whole biquad with tsc_int1 as its drawn layout, extracted by signoff
-(capacitance only) with its parallel fingers merged into the finger-true form, and every other block
-as schematic (transistors with junction areas and estimated wire loads). signoff labels such rows
-"on the schematic" because most cells are. Every multi-finger kit device, in the cells and in the
-merged extraction, is written finger-true (one instance of the finger's width with m = mult = N).
-The noise bench takes tsc_int1 as its schematic, because it groups the noise by schematic instance.
-The model rows compare the real-number model, with block parameters measured at the same corner,
-against the transistor biquad. The ladder is schematic throughout. The corners are tt (27 °C, 1.8 V),
-ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with supply and
-temperature crossings for the drift row and ten mismatch samples at tt. The logic and flow benches
-run once, and signoff lists their figures at tt. The rows after the stretch rows are the project's
-own.
+made in a clean clone of commit 5220279 with an empty HOME, which ended SIGNOFF PASS. The last column,
+added here, says which netlist made each figure. "Five blocks extracted" means the whole biquad with
+tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as drawn, each extracted by signoff (capacitance
+only) with its parallel fingers merged into the finger-true form, and tsc_bias, tsc_clk and the top
+level as schematic (transistors with junction areas, and the top level's estimated wire loads).
+signoff labels such rows "on the schematic" because the configuration still lists schematic leaf
+cells. Every multi-finger kit device, in the cells and in the merged extractions, is written
+finger-true (one instance of the finger's width with m = mult = N). The noise bench takes the drawn
+blocks as their schematics, because it groups the noise by schematic instance. The model rows
+compare the real-number model, with block parameters measured at the same corner, against the
+transistor biquad. The ladder's own first and third integrators are schematics; its second and
+fourth are tsc_int2, and its output takes tsc_sum and tsc_sh, all drawn. The corners are tt (27 °C,
+1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with
+supply and temperature crossings for the drift row and ten mismatch samples at tt. The logic and
+flow benches run once, and signoff lists their figures at tt. The rows after the stretch rows are
+the project's own, in the order that starts the longest benches first.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.6152 | % | ss_cold | -0.6152 | 0.5105 | met on the schematic | extracted tsc_int1 |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.6373 | % | tt sample 7 | -0.206 | 0.6373 | met on the schematic | extracted tsc_int1 |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.5721 | % | ss_cold temp=70 vdd=1.62 | -1.5721 | 1.0063 | met on the schematic | extracted tsc_int1 |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9881 |  | ss_cold | 1.9881 | 2.0094 | met on the schematic | extracted tsc_int1 |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1919 | dB | ss_cold | -0.1919 | -0.0391 | met on the schematic | extracted tsc_int1 |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.439 | dB | tt sample 9 | -0.439 | 0.1748 | met on the schematic | extracted tsc_int1 |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -58.346 | dB | ff_hot | -63.206 | -58.346 | met on the schematic | extracted tsc_int1 |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 7.2988 | uA | tt | 7.2988 | 7.2988 | met on the schematic | extracted tsc_int1 |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.63036 | % | ff_hot | -0.63036 | -0.33694 | met on the schematic | extracted tsc_int1 against its schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.441 | dB | tt | 17.441 | 17.441 | met on the schematic | extracted tsc_int1 |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.586 | dB | ss_cold | 13.586 | 17.441 | met on the schematic | extracted tsc_int1 |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.055 | deg | ff_hot | 65.055 | 66.363 | met on the schematic | extracted tsc_int1 |
-| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.2539 | % | ff_hot | -1.2539 | -1.0127 | met on the schematic | model against extracted tsc_int1 |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.4987 | % | ff_hot | -0.4987 | 0.4128 | met on the schematic | five blocks extracted |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.653 | % | tt sample 4 | -0.653 | 0.6407 | met on the schematic | five blocks extracted |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.5784 | % | ss_cold temp=70 vdd=1.62 | -1.5784 | 1.0056 | met on the schematic | five blocks extracted |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9768 |  | ss_cold | 1.9768 | 1.9883 | met on the schematic | five blocks extracted |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1903 | dB | ss_cold | -0.1903 | -0.0891 | met on the schematic | five blocks extracted |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.2329 | dB | tt sample 5 | -0.2329 | 0.1681 | met on the schematic | five blocks extracted |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.929 | dB | ff_hot | -62.808 | -56.929 | met on the schematic | five blocks extracted |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 7.518 | uA | tt | 7.518 | 7.518 | met on the schematic | five blocks extracted |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.67287 | % | ff_hot | -0.67287 | -0.35607 | met on the schematic | merged extraction of tsc_int1 against its schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.446 | dB | tt | 17.446 | 17.446 | met on the schematic | five blocks extracted |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.693 | dB | ss_cold | 13.693 | 17.446 | met on the schematic | five blocks extracted |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.055 | deg | ff_hot | 65.055 | 66.363 | met on the schematic | five blocks extracted |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.4562 | % | ff_hot | -1.4562 | -1.1008 | met on the schematic | model against five blocks extracted |
 | Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 | 0 |  | tt | 0 | 0 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 | 0.3637 | ns | tt | 0.3637 | 0.3637 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 | 0.1279 | ns | tt | 0.1279 | 0.1279 | met | layout of the logic |
-| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 150.2 | uV | ff_hot | 123.6 | 150.2 | met on the schematic (stretch) | schematic, every block |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 18.634 | % | ff_hot | -15.903 | 18.634 | missed on the schematic (stretch) | extracted tsc_int1 |
-| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (schematic) | at least 1.78 | 1.9525 |  | tt | 1.9525 | 1.9525 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| imaster rises with every code step (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Worst DNL of the trim DAC, each step of ln imaster against the ratio law's step with an end-point fit, which keeps fc after trim within half a step plus its budget (schematic) | at most 0.33 | 7.6684e-05 | LSB | ff_hot | 5.9068e-05 | 7.6684e-05 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Largest step of imaster between adjacent codes, over the lower code; the ratio law gives 2.22% at both ends (schematic) | at most 2.3 | 2.2194 | % | ff_hot | 2.2193 | 2.2194 | met on the schematic | schematic (tsc_dac, tsc_bias) |
+| In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 135.2 | uV | ff_hot | 110 | 135.2 | met on the schematic (stretch) | schematic, every block |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 19.152 | % | ff_hot | -15.422 | 19.152 | missed on the schematic (stretch) | five blocks extracted |
+| Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.3143 | dB | tt | 0.3143 | 0.3143 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 2.7211 | % | tt | 2.7211 | 2.7211 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.673 | dB | ss_cold | 35.673 | 37.905 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 1.9598 | dB | ff_hot | -0.7819 | 1.9598 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | 0.6325 | % | ss_cold | -0.6211 | 0.6325 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.6011 | dB | ss_cold | -0.6011 | -0.276 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (extracted tsc_dac) | at least 1.78 | 1.9524 |  | ff_hot | 1.9524 | 1.9525 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| imaster rises with every code step (extracted tsc_dac) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| Worst DNL of the trim DAC, each step of ln imaster against the ratio law's step with an end-point fit, which keeps fc after trim within half a step plus its budget (extracted tsc_dac) | at most 0.33 | 8.3166e-05 | LSB | ff_hot | 5.9102e-05 | 8.3166e-05 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| Largest step of imaster between adjacent codes, over the lower code; the ratio law gives 2.22% at both ends (extracted tsc_dac) | at most 2.3 | 2.2194 | % | ff_hot | 2.2193 | 2.2194 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
 | gm of a 4-finger tsc_gm over four times one finger; the cells are finger-true, so the ratio holds at every corner (schematic) | at least 0.998, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_gm) |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met | schematic (switches) |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met | schematic (switches) |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.0099673 | dB | ss_cold | -0.0099673 | -0.0041946 | met on the schematic | schematic (tsc_sh) |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.013137 | dB | ss_cold | -0.013137 | -0.0065589 | met on the schematic | five blocks extracted |
 | rms fc error of the production trim reading over 1000 synthesized readings, each 640 alternating 10 mV steps averaged, with noise drawn at the noise bench's ff_hot levels at each injection point and carried to the output by the per-period model (synthesized record) | at most 0.1 | 0.0877 | % | tt | 0.0877 | 0.0877 | met | synthesized record, no circuit |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.7225 | % | ff_hot | 3.7225 | 31.218 | met on the schematic | extracted tsc_int1 |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.2757 | % | ss_cold | 3.2757 | 46.727 | met on the schematic | extracted tsc_int1 |
-| Lowest vcm over every trim code, where the input pairs keep their tails (schematic) | at least 0.9 | 0.92684 | V | ff_hot temp=70 vdd=1.62 | 0.92684 | 0.98051 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (schematic) | at most 1 | 0.98051 | V | ss_cold temp=0 vdd=1.98 | 0.92684 | 0.98051 | met on the schematic | schematic (tsc_dac, tsc_bias) |
-| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (schematic) | at most 0.5 | 0.40722 | us | ss_cold | 0.35207 | 0.40722 | met on the schematic | schematic (tsc_sum) |
-| fc step between the two codes that bracket 1 kHz at 27 C and 1.8 V, so half a step stays within 0.75% (transistors) | at most 1.5 | 1.434 | % | ff_hot | 1.2875 | 1.434 | met on the schematic | extracted tsc_int1 |
-| fc step between the two codes that bracket 1 kHz, on 10 mismatch samples at typical (transistors) | at most 1.5 | 1.3565 | % | tt sample 9 | 1.3291 | 1.3565 | met on the schematic | extracted tsc_int1 |
-| Supply current at the trimmed code and the corner's supply and temperature, averaged over six clock periods (transistors) | at most 12 | 8.3481 | uA | ss_cold | 6.8279 | 8.3481 | met on the schematic | extracted tsc_int1 |
-| Supply current at code 31, 70 C and 1.98 V, where every tail carries its largest current (transistors) | at most 12 | 11.306 | uA | ff_hot temp=70 vdd=1.98 | 11.293 | 11.306 | met on the schematic | extracted tsc_int1 |
-| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.6811 | % | ff_hot | -0.6811 | -0.2337 | met on the schematic | model against extracted tsc_int1 |
-| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.0764 | dB | ff_hot | -0.0764 | 0.0077 | met on the schematic | model against extracted tsc_int1 |
-| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (schematic, extracted tsc_int1) | at least 1.455, at most 1.545 | 1.5215 |  | ff_hot | 1.5152 | 1.5215 | met on the schematic | block benches with extracted tsc_int1 |
-| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.655 | dB | ss_cold | 35.655 | 37.869 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 1.9159 | dB | ff_hot | -0.7819 | 1.9159 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | -0.5855 | % | ff_hot | -0.5855 | 0.1245 | met on the schematic | schematic (tsc_ladder4) |
-| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.3687 | dB | ss_cold | -0.3687 | -0.2423 | met on the schematic | schematic (tsc_ladder4) |
-| Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | schematic (tsc_ladder4) and RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.3651 | dB | tt | 0.3651 | 0.3651 | met on the schematic | schematic (tsc_ladder4) and RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 0.5885 | % | tt | 0.5885 | 0.5885 | met on the schematic | schematic (tsc_ladder4) and RTL |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.3238 | % | ff_hot | 3.3238 | 30.809 | met on the schematic | five blocks extracted |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.8804 | % | ss_cold | 3.8804 | 47.395 | met on the schematic | five blocks extracted |
+| Lowest vcm over every trim code, where the input pairs keep their tails (extracted tsc_dac, schematic tsc_bias) | at least 0.9 | 0.92684 | V | ff_hot temp=70 vdd=1.62 | 0.92684 | 0.98051 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (extracted tsc_dac, schematic tsc_bias) | at most 1 | 0.98051 | V | ss_cold temp=0 vdd=1.98 | 0.92684 | 0.98051 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (extracted tsc_sum and tsc_sh) | at most 0.5 | 0.42956 | us | ss_cold | 0.37856 | 0.42956 | met on the schematic | extracted tsc_sum and tsc_sh, schematic tsc_bias |
+| fc step between the two codes that bracket 1 kHz at 27 C and 1.8 V, so half a step stays within 0.75% (transistors) | at most 1.5 | 1.4379 | % | ff_hot | 1.2883 | 1.4379 | met on the schematic | five blocks extracted |
+| fc step between the two codes that bracket 1 kHz, on 10 mismatch samples at typical (transistors) | at most 1.5 | 1.4167 | % | tt sample 1 | 1.2205 | 1.4167 | met on the schematic | five blocks extracted |
+| Supply current at the trimmed code and the corner's supply and temperature, averaged over six clock periods (transistors) | at most 12 | 8.6111 | uA | ss_cold | 6.9027 | 8.6111 | met on the schematic | five blocks extracted |
+| Supply current at code 31, 70 C and 1.98 V, where every tail carries its largest current (transistors) | at most 12 | 11.668 | uA | ff_hot temp=70 vdd=1.98 | 11.654 | 11.668 | met on the schematic | five blocks extracted |
+| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.9555 | % | ff_hot | -0.9555 | -0.3453 | met on the schematic | model against five blocks extracted |
+| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.0767 | dB | ff_hot | -0.0767 | 0.0549 | met on the schematic | model against five blocks extracted |
+| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (extracted tsc_int1 and tsc_int2) | at least 1.455, at most 1.545 | 1.5052 |  | ff_hot | 1.4985 | 1.5052 | met on the schematic | block benches, tsc_int1 and tsc_int2 extracted |
 
 ![Trimmed response at the three corners](doc/response.png)
 
@@ -118,23 +119,58 @@ trim bench left at each corner in the same run, and shows the H(z) fitted after 
 reference. The datasheet (doc/datasheet.md) carries the same rows with their conditions, the code
 found at each corner and sample, the output offsets, and the other curves, all from this run.
 
-In that run trim found code 15 at tt, 28 at ss_cold and 3 at ff_hot, and the fc step between the
-two codes that bracket 1 kHz was 1.29% to 1.43% at the corners and 1.33% to 1.36% on the ten samples,
-so half a step stays under 0.75%. The range bench reads fc at code 0 3.72% under 1 kHz at ff_hot
-(962.8 Hz) and fc at code 31 3.28% over it at ss_cold (1032.8 Hz), against at least 2.2%, more than
-twice the 0.76% sigma of the untrimmed centre that ten samples at ff_hot showed with the drawn core
-(doc/corner_mismatch.md). The supply current is 7.30 µA at tt and code 15, 8.35 µA at ss_cold's
-trimmed code 28 at 0 °C and 1.62 V, and 11.31 µA at code 31 at ff_hot, 70 °C and 1.98 V, the largest
-the macro draws. The model reads the centre 1.0% to 1.3% under the transistors at every corner,
-against ±2% (doc/notes/model-fc-agreement.md). The untrimmed spread, a stretch row, is missed at both
-end corners (doc/notes/untrimmed-spread.md).
+In that run trim found code 15 at tt, 28 at ss_cold and 2 at ff_hot, and the fc step between the
+two codes that bracket 1 kHz was 1.29% to 1.44% at the corners and 1.22% to 1.42% on the ten
+samples, so half a step stays under 0.75%. The range bench reads fc at code 0 3.32% under 1 kHz at
+ff_hot (966.8 Hz) and fc at code 31 3.88% over it at ss_cold (1038.8 Hz), against at least 2.2%. The
+untrimmed sigma of the centre was 0.57% at ss_cold and 0.83% at ff_hot over ten samples each on the
+five drawn blocks (`make corner-mismatch-drawn`, below), so both margins are more than twice it.
+The supply current is 7.52 µA at tt and code 15, 8.61 µA at ss_cold's trimmed code 28 at 0 °C and 1.62 V, and 11.67 µA at
+code 31 at ff_hot, 70 °C and 1.98 V, the largest the macro draws. The model reads the centre 1.1% to
+1.5% under the transistors at every corner, against ±2% (doc/notes/model-fc-agreement.md). The
+untrimmed spread, a stretch row, is missed at both end corners (doc/notes/untrimmed-spread.md).
 
-`signoff run signoff/tsc_int1.toml` in the same run ended SIGNOFF PASS: no DRC error in the
-kit's KLayout deck or in Magic's full rules, an LVS match (50 devices and 12 ports) against the
-finger-true schematic, charge_drawn from -0.63% (ff_hot) to -0.34%, and its layout fault caught by
-LVS. The core is 40,194 µm² with 1,430 fF of extracted wiring capacitance (signoff's pex figure).
+Drawing the last four blocks moved a few figures. The summing node's time constant missed its 0.5 µs
+row at ss_cold (0.53 µs) once tsc_sum and tsc_sh were drawn, so the stage is now twice its planned
+size (doc/notes/summing-node-drawn.md) and reads 0.43 µs. That stage's second input finger put
+0.21 pF more on u1 than on u2, so tsc_int1's Cint units were cut to match, which keeps k21/k11 at
+1.50 and moved fc up about 1%, from the fast end's margin to the slow end's (3.72% and 3.28% before).
+The supply current at code 31 rose from 11.31 µA to 11.67 µA, 0.33 µA under its 12 µA row. The
+ladder's shape against the ideal ladder moved from -0.37 dB to -0.60 dB at ss_cold. The all-schematic ladder reads
+the same at tt (-0.58 dB against -0.57 dB drawn, `signoff sim signoff/godtsc.toml ladder --corner tt
+--schematic` on the circuits of commit 8693e24), so the move comes from the circuit change, not the
+drawing. Its d_cosim tuning row reads 2.72% against ±3%, where the pulse-source ladder reads 0.32%:
+the d_cosim record is 50 periods against 88, and its fit at 6 cycles reads the centre 1.9% under the
+pulse-source run's.
 
-![tsc_int1 as drawn](doc/tsc_int1_layout.png)
+### Drawn blocks
+
+Each drawn block has a configuration of its own (signoff/tsc_int1.toml, tsc_int2, tsc_sum, tsc_sh,
+tsc_dac) that includes the locked limits of the drawn blocks (kind analog, tt, ss_cold and ff_hot)
+and judges the finger-by-finger extraction. In the same CI run every one ended SIGNOFF PASS: no DRC
+error in the kit's KLayout deck or in Magic's full rules, an LVS match against the finger-true
+schematic, and its own rows met at every corner. Area and wiring capacitance are signoff's lvs and
+pex figures.
+
+| Block | Area (µm²) | Wiring (fF) | LVS | Rows, worst corner (limit) | Layout fault |
+|---|---|---|---|---|---|
+| tsc_int1 | 40,003 | 1,430 | 50 devices, 12 ports | charge per phase 1 against the schematic -0.67% at ff_hot (±3%) | finger_pattern_typo, caught by LVS |
+| tsc_int2 | 33,391 | 1,050 | 37 devices, 11 ports | charge per phase 1 against the schematic -0.53% at ff_hot (±3%) | |
+| tsc_sum | 10,727 | 880 | 39 devices, 7 ports | gains to the sum node -0.72% at ss_cold (±1.2%), time constant 0.41 µs at ss_cold (0.5 µs) | |
+| tsc_sh | 20,268 | 1,042 | 19 devices, 7 ports | held error -0.80% at ss_cold (±1%), next stage's pull 0.024% at ff_hot (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs at ss_cold (0.25 µs) | |
+| tsc_dac | 77,478 | 6,227 | 42 devices, 10 ports | largest step 2.219% at ff_hot (2.3%), monotonic at every corner | dac_unit_in_group3, caught by LVS |
+
+The held-error row of tsc_sh keeps 0.2% of margin at ss_cold. Without mismatch the DAC's largest
+step is the ratio law's 2.22% at every corner. 30 mismatch samples at tt (`signoff sim
+signoff/tsc_dac.toml dac --corner tt --samples 30`, not a row) read 2.221% to 2.351% on the
+extraction, and 2 of them exceed 2.3%, as 7 of 30 do on the schematic, so that is the units' own
+mismatch. The fc step between the two codes that bracket 1 kHz, which sets the trim, stayed under
+1.5% on the ten samples of the CI run and on the ten at each end corner of `make
+corner-mismatch-drawn` (at most 1.47%).
+
+![tsc_int1 as drawn](doc/tsc_int1_layout.png) ![tsc_int2 as drawn](doc/tsc_int2_layout.png) ![tsc_sum as drawn](doc/tsc_sum_layout.png)
+
+![tsc_sh as drawn](doc/tsc_sh_layout.png) ![tsc_dac as drawn](doc/tsc_dac_layout.png)
 
 ## Use
 
@@ -327,47 +363,52 @@ Both faults of tsc_int2 are slips made alike in the schematic and the layout, so
 matches and only the rows see them; their build step re-extracts tsc_int2 in the copy.
 
 The gm_c fault moves the model. In the run named under Results, the model bench of the patched
-copy read k21 at 0.2210 against 0.2652 (−16.7%) at tt, k21/k11 at 1.263 to 1.268 over the three
-corners against 1.515 to 1.521, and the model's fc at code 15 at 903.1 Hz against 987.1 Hz (−8.5%)
-at tt. The transistors moved with it (914.0 Hz against 999.0 Hz), so the agreement row still holds,
+copy read k21 at 0.2206 against 0.2648 (−16.7%) at tt, k21/k11 at 1.249 to 1.254 over the three
+corners against 1.498 to 1.505, and the model's fc at code 15 at 906.6 Hz against 990.9 Hz (−8.5%)
+at tt. The transistors moved with it (918.7 Hz against 1004.1 Hz), so the agreement row still holds,
 and the row on k21/k11 catches it. In the same patched runs the transistors' Q at code 15 read
-1.679 at tt, 1.584 at ss_cold and 1.806 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
-slip at two corners as well. The fault run judges only the row that it names.
+1.670 at tt, 1.575 at ss_cold and 1.797 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
+slip at every corner as well. The fault run judges only the row that it names.
 
-The whole-biquad benches take tsc_int1 from tools/merge_fingers.py (`make extracted`), which
+The whole-biquad benches take each drawn block from tools/merge_fingers.py (`make extracted`), which
 merges each set of parallel fingers of signoff's extraction into one finger-true instance (the
 finger's width, m = mult = N, one finger's share of the junctions on each terminal), as the
 schematic writes them, and drops the shorted dummies. Every wiring capacitor is kept, and signoff
-checks that this netlist matches the schematic. Simulated finger by finger, the extracted core cost
-about 1.2 s of processor time a period at tt against 0.60 s for the schematic (CI run of commit
-812a460). Merged it keeps the schematic's device count: a 73-period step run at tt and code 15
-took 28.5 s of processor time, t_p = 0.39 s a period (one run measured by its rusage on the
-circuits of commit 1460d61, against 0.38 s for the same run at code 13 on commit a0c1d4b). The
-merged netlist used to write each set as one device of the total width, which the kit's corners
-read about 0.6% closer together than the fingers (2.51% and 2.61% range margins against 1.92% and
-2.08% finger by finger, commit 812a460). The finger-true form reads the same corner shift as the
-drawn fingers, and the finger bench (`make fingers`, doc/notes/finger-true-netlists.md) holds it
-within 0.2% of separate fingers in current and within 15% in mismatch sigma. The charge row in this
-configuration compares the merged netlist with the schematic. signoff/tsc_int1.toml judges
-charge_drawn on the finger-by-finger extraction.
+checks that each merged netlist matches its schematic. The merge reads SPICE scale suffixes, because
+Magic writes the DAC's vss and vdd junction perimeters in kilo-microns (doc/notes/dac-merged-extraction.md).
+Simulated finger by finger, the extracted tsc_int1 alone cost about 1.2 s of processor time a period
+at tt against 0.60 s for the schematic (CI run of commit 812a460), and the DAC alone has 834
+extracted transistors, so the merge is what keeps the whole biquad affordable. `make period-time`
+(tools/period_time.py) measures t_p, the processor time of one whole-biquad period at tt, from the
+rusage of one 73-period step run at code 15. With tsc_int1 alone drawn (commit 154f02f) it took
+28.4 s, t_p = 0.389 s; with all five drawn (the circuits of commit 8693e24) 31.6 s, t_p = 0.433 s,
+11% more, for the wiring capacitors and the twice-sized summing stage. Both runs were made one after
+the other on an otherwise idle machine. The merged netlist used to write each set as one device of
+the total width, which the kit's corners read about 0.6% closer together than the fingers (2.51%
+and 2.61% range margins against 1.92% and 2.08% finger by finger, commit 812a460). The finger-true
+form reads the same corner shift as the drawn fingers, and the finger bench (`make fingers`,
+doc/notes/finger-true-netlists.md) holds it within 0.2% of separate fingers in current and within
+15% in mismatch sigma. The charge row in this configuration compares the merged tsc_int1 with its
+schematic, and each drawn block's own configuration judges its finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
-packages, builds and extracts the layout, runs pytest, both signoff configurations and their eight
-faults) took 26.2 minutes of wall time and 108 minutes of processor time on 8 cores, against the
-specification's 30-minute aim and the project's budget of 150 processor-minutes. signoff's spec
-rows of godtsc took 1,078 s and its faults 421 s. The function bench runs its three tones in one
-transient, which took it from about 6.5 to 1.8 processor-minutes at tt. The longest single
-bench is the ladder with tsc_phase_gen in d_cosim, about 5 processor-minutes a width at tt, and the
-trim bench's 25 runs (three corners, four supply and temperature crossings at each, and ten
-samples) are the largest share. On a 2-core machine the same processor time needs at least 54
-minutes of wall time, inside CI's 120-minute limit. Commit a0c1d4b, before the three-tone
-function bench, took 31.2 minutes and 135 processor-minutes in a clean clone on the same machine,
-while other simulations shared it, so that figure reads somewhat high. A clean-clone run of commit 6e6b5d2,
-which adds documents and a docstring to 42f89d1, ended SIGNOFF PASS on both configurations with the
-same spec table, in 28.3 minutes of wall time and 119 processor-minutes: the same work reads about
-10% apart between runs on this machine. The final code commit, 0fceabf (the finger bench's corners
-taken from the shared helper of tools/outside.py), ended SIGNOFF PASS on both configurations in a
-clean clone with the same spec table, in 27.5 minutes and 112 processor-minutes.
+packages, builds and extracts the five layouts, runs pytest, the six signoff configurations and
+their nine faults) took 29.8 minutes of wall time and 128.3 minutes of processor time on 8 cores,
+against the specification's 30-minute aim and the project's budget of 150 processor-minutes. The
+five block configurations took about 3 minutes together, and godtsc's spec rows 1,112 s and its
+faults 475 s. The longest single bench, the ladder with tsc_phase_gen in d_cosim at 6 and 10 cycles
+(about 11 processor-minutes at tt, two runs one after the other), sets the wall time of the spec
+rows: signoff starts the benches in the order of their first rows, locked rows first, so it can only
+start once the locked rows' benches have all been started, 481 s in, and it ended the spec rows at
+1,106 s. The ladder's d_cosim rows therefore lead the project's rows. The trim bench's 25 runs (three
+corners, four supply and temperature crossings at each, and ten samples) are the largest share of
+processor time. The first clean-clone run with all five blocks drawn (commit 8693e24), with those
+rows still at the end, took 34.6 minutes and 134.2 processor-minutes, its d_cosim bench starting
+601 s in. Running the five block configurations beside godtsc's (commit 42324f3) took 32.0 minutes
+but 147.3 processor-minutes, too near the budget, so they run one after another. Before the four
+blocks were drawn, commit 0fceabf took 27.5 minutes and 112 processor-minutes on the same machine,
+and the same work reads about 10% apart between runs here. On a 2-core machine the processor time
+needs at least 64 minutes of wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
@@ -389,17 +430,19 @@ a fixed process and temperature. No row uses these figures and the integrator st
 corners' span, so the block was not changed. The gm ratio of four fingers, which missed at ss, 0 °C
 and 1.98 V while the cells wrote total width, now reads 1 at every crossing.
 
-The trim on mismatch samples at the end corners (`make corner-mismatch-drawn`, commit ef932f8, ten
-samples at each end corner with the drawn core, doc/corner_mismatch.md) reads:
+The trim on mismatch samples at the end corners (`make corner-mismatch-drawn`, commit 5220279, ten
+samples at each end corner with the five drawn blocks extracted, doc/corner_mismatch.md) reads:
 
 | Corner | Codes | fc after trim | Q | Centre gain | Bracketing step | sigma of fc at code 15 | Samples met |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 28 to 29 | -0.52% to +0.63% | 1.941 to 2.029 | -0.53 to +0.14 dB | 1.276% to 1.309% | 0.53% | 10 of 10 |
-| ff_hot | 2 to 4 | -0.65% to +0.58% | 1.967 to 2.033 | -0.39 to +0.23 dB | 1.385% to 1.442% | 0.76% | 10 of 10 |
+| ss_cold | 27 to 29 | -0.40% to +0.60% | 1.931 to 2.006 | -0.30 to +0.09 dB | 1.223% to 1.298% | 0.57% | 10 of 10 |
+| ff_hot | 2 to 3 | -0.57% to +0.62% | 1.946 to 2.013 | -0.20 to +0.17 dB | 1.418% to 1.472% | 0.83% | 10 of 10 |
 
 All 20 samples trim within 1% with Q, the centre gain and the bracketing step in their limits
-(worst -0.654% at ff_hot). The same record with the schematic tsc_int1 (`make corner-mismatch`) was
-not run on the ratio DAC; doc/corner_mismatch.md keeps the runs on the linear DAC.
+(worst +0.616% at ff_hot). With tsc_int1 alone drawn (commit ef932f8) the same record read a worst of
+-0.654% and sigmas of 0.53% and 0.76%. The same record with every block as its schematic (`make
+corner-mismatch`) was not run on the ratio DAC; doc/corner_mismatch.md keeps the runs on the linear
+DAC.
 
 `make thd-sweep` (doc/thd_sweep.md, commit 09615b4, schematic) sweeps a tone at 1 kHz from 20 to
 90 mV peak at ss_cold and code 31. It reads -64.6 dBc at 20 mV, -42.7 dBc at 70 mV and -39.8 dBc at

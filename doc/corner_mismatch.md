@@ -1,9 +1,40 @@
 # Trim at the corners on mismatch samples
 
-The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with the schematic tsc_int1 and `make corner-mismatch-drawn` with the drawn and extracted one. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2, the centre gain leaves +/-1 dB or the fc step between the two codes about 1 kHz exceeds 1.5%. A sample that misses stays in its table.
+The trim bench runs on ten mismatch samples at ss_cold and at ff_hot, with trim taken at 27 C and 1.8 V and Q and the centre gain read at the corner's own supply and temperature. `make corner-mismatch` runs it with every block as its schematic and `make corner-mismatch-drawn` with the drawn blocks extracted. Both print a table in the form below, and each table here is copied from such a run. A sample misses when fc after trim is more than 1% off, Q leaves 1.8 to 2.2, the centre gain leaves +/-1 dB or the fc step between the two codes about 1 kHz exceeds 1.5%. A sample that misses stays in its table.
 
 
-## With the drawn and extracted tsc_int1
+## With the drawn blocks extracted
+
+`make corner-mismatch-drawn` on commit 5220279: the trim bench on 10 mismatch samples at each corner, the drawn blocks extracted, with their fingers merged.
+
+| Corner | Sample | Code | fc after trim (%) | Q | Centre gain (dB) | fc at code 15 (%) | Bracketing step (%) | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 29 | +0.163 | 1.970 | -0.194 | -16.418 | 1.295 | met |
+| ss_cold | 2 | 28 | +0.370 | 1.976 | -0.186 | -15.043 | 1.244 | met |
+| ss_cold | 3 | 28 | -0.185 | 2.006 | -0.304 | -15.540 | 1.281 | met |
+| ss_cold | 4 | 29 | +0.287 | 1.965 | -0.112 | -16.300 | 1.286 | met |
+| ss_cold | 5 | 29 | +0.598 | 1.931 | -0.267 | -16.004 | 1.289 | met |
+| ss_cold | 6 | 27 | -0.403 | 1.968 | -0.227 | -14.589 | 1.223 | met |
+| ss_cold | 7 | 28 | -0.246 | 1.976 | -0.258 | -15.670 | 1.290 | met |
+| ss_cold | 8 | 29 | +0.338 | 1.956 | -0.217 | -16.193 | 1.298 | met |
+| ss_cold | 9 | 28 | -0.109 | 1.997 | +0.085 | -15.473 | 1.275 | met |
+| ss_cold | 10 | 28 | -0.330 | 1.970 | -0.171 | -15.691 | 1.283 | met |
+| ss_cold | sigma of fc at code 15 | | | | | 0.573 | | |
+| ss_cold | worst fc after trim | | +0.598 | | | | | |
+| ff_hot | 1 | 3 | -0.244 | 1.985 | -0.082 | +17.753 | 1.421 | met |
+| ff_hot | 2 | 2 | +0.005 | 1.989 | -0.080 | +19.720 | 1.472 | met |
+| ff_hot | 3 | 2 | -0.568 | 2.013 | -0.195 | +18.968 | 1.428 | met |
+| ff_hot | 4 | 3 | -0.251 | 1.978 | -0.030 | +17.866 | 1.437 | met |
+| ff_hot | 5 | 3 | +0.138 | 1.946 | -0.150 | +18.345 | 1.434 | met |
+| ff_hot | 6 | 2 | +0.616 | 1.992 | -0.071 | +20.378 | 1.447 | met |
+| ff_hot | 7 | 3 | +0.613 | 1.998 | -0.091 | +18.808 | 1.441 | met |
+| ff_hot | 8 | 3 | -0.107 | 1.973 | -0.095 | +18.050 | 1.418 | met |
+| ff_hot | 9 | 2 | -0.552 | 2.008 | +0.172 | +19.061 | 1.423 | met |
+| ff_hot | 10 | 3 | +0.616 | 1.994 | -0.007 | +18.772 | 1.439 | met |
+| ff_hot | sigma of fc at code 15 | | | | | 0.827 | | |
+| ff_hot | worst fc after trim | | +0.616 | | | | | |
+
+## With tsc_int1 alone drawn and extracted
 
 `make corner-mismatch-drawn` on commit ef932f8: the trim bench on 10 mismatch samples at each corner, tsc_int1 drawn and extracted, with its fingers merged.
 

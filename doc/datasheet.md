@@ -2,7 +2,7 @@
 
 godtsc is a second-order bandpass filter for the carrier channel of an AC-excited bridge sensor, a
 transconductor switched-capacitor (TSC) hard macro on sky130A. It is centred at 1 kHz with a Q of 2
-and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and draws 7.3 µA at the typical corner.
+and unity centre gain, runs from a 25 kHz two-phase clock with a 2 µs phase 1, and draws 7.5 µA at the typical corner.
 A 5-bit trim word, found once in production at 27 °C and 1.8 V, holds the centre within 1% over
 process, and the bias follows a PTAT reference so the centre then stays within 2% over supply and
 temperature. The filter realizes
@@ -78,38 +78,38 @@ top-level wiring as schematic. Min and max are taken over every corner and sampl
 typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 5220279.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.6152 | -0.0973 | 0.5105 | % | transistors, extracted tsc_int1 |
-| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.206 |  | 0.6373 | % | transistors, extracted tsc_int1 |
-| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.572 |  | 1.006 | % | transistors, extracted tsc_int1 |
-| Centre frequency before trim, error from 1 kHz | code 15, 27 °C, 1.8 V | -15.9 | -0.0973 | 18.63 | % | transistors, extracted tsc_int1 |
-| Q | after trim | 1.988 | 1.997 | 2.009 |  | transistors, extracted tsc_int1 |
-| Centre gain | after trim | -0.1919 | -0.1079 | -0.0391 | dB | transistors, extracted tsc_int1 |
-| Centre gain | after trim, tt, 10 mismatch samples | -0.439 |  | 0.1748 | dB | transistors, extracted tsc_int1 |
-| THD | 20 mV peak at 1 kHz, after trim | -63.21 | -60.34 | -58.35 | dB | transistors, extracted tsc_int1 |
-| Supply current | tt, code 15, clock running | 7.299 | 7.299 | 7.299 | uA | transistors, extracted tsc_int1 |
-| Supply current | trimmed code, at the corner's supply and temperature | 6.828 | 7.299 | 8.348 | uA | transistors, extracted tsc_int1 |
-| Supply current | code 31, 70 °C, 1.98 V | 11.29 |  | 11.31 | uA | transistors, extracted tsc_int1 |
-| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 15, three 10 mV tones | 13.59 | 17.44 | 17.44 | dB | transistors, extracted tsc_int1 |
-| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.05 | 65.76 | 66.36 | deg | transistors, extracted tsc_int1 |
-| Output noise, 500 Hz to 2 kHz | .noise estimate, code 15 | 123.6 | 134.9 | 150.2 | uV | transistors, schematic (estimate) |
-| Integrator charge per phase 1, extracted against schematic | every corner | -0.6304 | -0.442 | -0.3369 | % | extracted tsc_int1 |
-| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, schematic |
-| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, schematic |
-| imaster at code 31 over code 0 | every corner | 1.952 | 1.952 | 1.952 |  | transistors, schematic |
-| Trim DAC DNL | every corner | 5.907e-05 | 6.731e-05 | 7.668e-05 | LSB | transistors, schematic |
-| Largest step of imaster between adjacent codes | every corner | 2.219 | 2.219 | 2.219 | % | transistors, schematic |
-| fc step between the two codes about 1 kHz | 27 °C, 1.8 V | 1.288 | 1.332 | 1.434 | % | transistors, extracted tsc_int1 |
-| fc step between the two codes about 1 kHz | tt, 10 mismatch samples | 1.329 |  | 1.357 | % | transistors, extracted tsc_int1 |
-| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 3.723 | 18.62 | 31.22 | % | transistors, extracted tsc_int1 |
-| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 3.276 | 23.16 | 46.73 | % | transistors, extracted tsc_int1 |
-| Loss into a sampling 2 pF next stage | 1 kHz | -0.009967 | -0.007393 | -0.004195 | dB | transistors, schematic |
-| Model against transistors, centre frequency | code 15 | -1.254 | -1.193 | -1.013 | % | model against extracted tsc_int1 |
-| Model against transistors, Q | code 15 | -0.6811 | -0.4683 | -0.2337 | % | model against extracted tsc_int1 |
-| Model against transistors, centre gain | code 15 | -0.0764 | -0.0202 | 0.0077 | dB | model against extracted tsc_int1 |
+| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.4987 | 0.4128 | 0.4128 | % | transistors, five blocks extracted |
+| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.653 |  | 0.6407 | % | transistors, five blocks extracted |
+| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.578 |  | 1.006 | % | transistors, five blocks extracted |
+| Centre frequency before trim, error from 1 kHz | code 15, 27 °C, 1.8 V | -15.42 | 0.4128 | 19.15 | % | transistors, five blocks extracted |
+| Q | after trim | 1.977 | 1.987 | 1.988 |  | transistors, five blocks extracted |
+| Centre gain | after trim | -0.1903 | -0.106 | -0.0891 | dB | transistors, five blocks extracted |
+| Centre gain | after trim, tt, 10 mismatch samples | -0.2329 |  | 0.1681 | dB | transistors, five blocks extracted |
+| THD | 20 mV peak at 1 kHz, after trim | -62.81 | -59.32 | -56.93 | dB | transistors, five blocks extracted |
+| Supply current | tt, code 15, clock running | 7.518 | 7.518 | 7.518 | uA | transistors, five blocks extracted |
+| Supply current | trimmed code, at the corner's supply and temperature | 6.903 | 7.518 | 8.611 | uA | transistors, five blocks extracted |
+| Supply current | code 31, 70 °C, 1.98 V | 11.65 |  | 11.67 | uA | transistors, five blocks extracted |
+| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 15, three 10 mV tones | 13.69 | 17.45 | 17.45 | dB | transistors, five blocks extracted |
+| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.05 | 65.76 | 66.36 | deg | transistors, five blocks extracted |
+| Output noise, 500 Hz to 2 kHz | .noise estimate, code 15 | 110 | 120.8 | 135.2 | uV | transistors, schematic (estimate) |
+| Integrator charge per phase 1, extracted against schematic | every corner | -0.6729 | -0.4586 | -0.3561 | % | merged extraction of tsc_int1 against its schematic |
+| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, extracted tsc_dac, schematic tsc_bias |
+| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, extracted tsc_dac, schematic tsc_bias |
+| imaster at code 31 over code 0 | every corner | 1.952 | 1.952 | 1.952 |  | transistors, extracted tsc_dac, schematic tsc_bias |
+| Trim DAC DNL | every corner | 5.91e-05 | 6.732e-05 | 8.317e-05 | LSB | transistors, extracted tsc_dac, schematic tsc_bias |
+| Largest step of imaster between adjacent codes | every corner | 2.219 | 2.219 | 2.219 | % | transistors, extracted tsc_dac, schematic tsc_bias |
+| fc step between the two codes about 1 kHz | 27 °C, 1.8 V | 1.288 | 1.337 | 1.438 | % | transistors, five blocks extracted |
+| fc step between the two codes about 1 kHz | tt, 10 mismatch samples | 1.22 |  | 1.417 | % | transistors, five blocks extracted |
+| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 3.324 | 18.21 | 30.81 | % | transistors, five blocks extracted |
+| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 3.88 | 23.81 | 47.4 | % | transistors, five blocks extracted |
+| Loss into a sampling 2 pF next stage | 1 kHz | -0.01314 | -0.01015 | -0.006559 | dB | transistors, five blocks extracted |
+| Model against transistors, centre frequency | code 15 | -1.456 | -1.317 | -1.101 | % | model against transistors, five blocks extracted |
+| Model against transistors, Q | code 15 | -0.9555 | -0.5912 | -0.3453 | % | model against transistors, five blocks extracted |
+| Model against transistors, centre gain | code 15 | -0.0767 | -0.0064 | 0.0549 | dB | model against transistors, five blocks extracted |
 <!-- end of electrical table -->
 
 ## Trim
@@ -159,23 +159,23 @@ what 640 would. The first two figures are at 27 °C and 1.8 V, and the last is a
 supply and temperature (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 5220279.
 
 | Corner | Code found | fc at code 15 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
 |---|---|---|---|---|
-| tt | 15 | 999.0 | -0.10 | 999.0 |
-| ss_cold | 28 | 841.0 | -0.62 | 996.5 |
-| ff_hot | 3 | 1186.3 | +0.51 | 1008.2 |
-| tt sample 1 | 16 | 985.2 | -0.08 | 999.2 |
-| tt sample 2 | 15 | 1002.2 | +0.21 | 1002.1 |
-| tt sample 3 | 15 | 1002.0 | +0.20 | 1002.0 |
-| tt sample 4 | 15 | 998.0 | -0.20 | 998.0 |
-| tt sample 5 | 16 | 986.7 | -0.08 | 999.2 |
-| tt sample 6 | 16 | 991.1 | +0.43 | 1004.3 |
-| tt sample 7 | 16 | 993.1 | +0.64 | 1006.4 |
-| tt sample 8 | 15 | 997.9 | -0.21 | 997.9 |
-| tt sample 9 | 16 | 990.4 | +0.38 | 1003.8 |
-| tt sample 10 | 15 | 1001.6 | +0.16 | 1001.6 |
+| tt | 15 | 1004.1 | +0.41 | 1004.1 |
+| ss_cold | 28 | 845.8 | -0.04 | 1002.3 |
+| ff_hot | 2 | 1191.5 | -0.50 | 998.4 |
+| tt sample 1 | 16 | 992.3 | +0.64 | 1006.4 |
+| tt sample 2 | 14 | 1008.7 | -0.46 | 995.4 |
+| tt sample 3 | 15 | 1002.7 | +0.27 | 1002.7 |
+| tt sample 4 | 15 | 993.5 | -0.65 | 993.5 |
+| tt sample 5 | 15 | 997.2 | -0.28 | 997.2 |
+| tt sample 6 | 14 | 1014.2 | +0.08 | 1000.8 |
+| tt sample 7 | 15 | 1001.2 | +0.12 | 1001.2 |
+| tt sample 8 | 15 | 994.8 | -0.52 | 994.8 |
+| tt sample 9 | 15 | 1003.5 | +0.35 | 1003.5 |
+| tt sample 10 | 15 | 1001.0 | +0.10 | 1001.0 |
 <!-- end of trim table -->
 
 ## Input range, offsets and noise
@@ -188,14 +188,14 @@ The output offset is not trimmed. It is the settled offset that the step fit fin
 output, less vcm, at the default code 15, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 5220279.
 
 | Where | Output offset (mV) |
 |---|---|
-| tt | -0.26 |
-| ss_cold | -0.60 |
-| ff_hot | +0.05 |
-| tt, 10 mismatch samples | mean +0.41, sigma 4.70, from -7.66 to +10.73 |
+| tt | -0.08 |
+| ss_cold | -0.41 |
+| ff_hot | +0.24 |
+| tt, 10 mismatch samples | mean -0.97, sigma 4.72, from -10.90 to +6.15 |
 <!-- end of offset table -->
 
 The in-band output noise from 500 Hz to 2 kHz is an estimate from .noise of the blocks, folded as
@@ -237,7 +237,7 @@ as schematics, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted), against the ide
 
 Five blocks are drawn, each signed off alone (DRC in KLayout and Magic, LVS, and rows of its own on
 its extraction at tt, ss_cold and ff_hot). Area and wiring capacitance are signoff's figures from
-the clean-clone CI run of commit 42324f3. The wiring is Magic's extracted capacitance, finger by
+the clean-clone CI run of commit 5220279. The wiring is Magic's extracted capacitance, finger by
 finger, beside the devices.
 
 | Block | Area | Wiring | Rows on the extracted block (worst corner) |
@@ -274,7 +274,7 @@ Since the centre is proportional to τ, the width gives a coarse tuning of 12.5%
 default, on top of the 5-bit trim.
 
 <!-- logic table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 5220279.
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
@@ -301,17 +301,17 @@ input that keeps every state within ±150 mV of vcm is about 87 mV peak at the d
 ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
 
 <!-- ladder table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 42f89d1 (signoff run signoff/godtsc.toml).
+From the clean-clone CI run of commit 5220279.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 15 | 35.65 | 36.69 | 37.87 | dB | transistors, schematic (ladder) |
-| Gain at the centre | 2 µs phase 1, code 15 | -0.7819 | 0.4539 | 1.916 | dB | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.5855 | -0.0992 | 0.1245 | % | transistors, schematic (ladder) |
-| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.3687 | -0.3345 | -0.2423 | dB | transistors, schematic (ladder) |
-| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.3651 | 0.3651 | 0.3651 | dB | transistors, schematic (ladder) |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 0.5885 | 0.5885 | 0.5885 | % | transistors, schematic (ladder) |
-| Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0001 | 0.0001 | 0.0001 | ns | transistors, schematic (ladder) |
+| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 15 | 35.67 | 36.72 | 37.9 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Gain at the centre | 2 µs phase 1, code 15 | -0.7819 | 0.4733 | 1.96 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.6211 | 0.3169 | 0.6325 | % | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.6011 | -0.5705 | -0.276 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.3143 | 0.3143 | 0.3143 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 2.721 | 2.721 | 2.721 | % | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0001 | 0.0001 | 0.0001 | ns | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
 <!-- end of ladder table -->
 
 ## Not verified
