@@ -6,18 +6,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "godtsc.limits.toml"
-CONFIG = ROOT / "signoff" / "godtsc.toml"
-
-
-def _godtsc():
-    return tomllib.loads(CONFIG.read_text())
-
+GODTSC = tomllib.loads((ROOT / "signoff" / "godtsc.toml").read_text())
 
 # the godtsc configuration's leaf cells, and its drawn blocks with their merged extractions
-LEAVES = _godtsc()["library"]["cells"]
-DRAWN_CELLS = [cell["name"] for cell in _godtsc().get("cell", [])]
+LEAVES = GODTSC["library"]["cells"]
+DRAWN_CELLS = [cell["name"] for cell in GODTSC.get("cell", [])]
 DRAWN = "\n".join(f'[[cell]]\nname = "{cell["name"]}"\nlayout = "{cell["layout"]}"\nschematic = "{cell["schematic"]}"\n'
-                   f'extracted = "{cell["extracted"]}"\n' for cell in _godtsc().get("cell", []))
+                   f'extracted = "{cell["extracted"]}"\n' for cell in GODTSC.get("cell", []))
 
 
 def _value(value):
