@@ -407,8 +407,15 @@ rows still at the end, took 34.6 minutes and 134.2 processor-minutes, its d_cosi
 601 s in. Running the five block configurations beside godtsc's (commit 42324f3) took 32.0 minutes
 but 147.3 processor-minutes, too near the budget, so they run one after another. Before the four
 blocks were drawn, commit 0fceabf took 27.5 minutes and 112 processor-minutes on the same machine,
-and the same work reads about 10% apart between runs here. On a 2-core machine the processor time
-needs at least 64 minutes of wall time, inside CI's 120-minute limit.
+and the same work reads about 10% apart between runs here. A second clean-clone run on the same
+circuits and configurations (commit 718c235, which adds documents and two record tools) ended SIGNOFF
+PASS on all six configurations with the same spec table, but took 36.4 minutes and 151.4
+processor-minutes, over the budget: the same benches took up to 30% more processor time in it (the
+model bench at tt 152 s against 117 s), so this machine's speed moved between the two runs. The
+budget therefore has no margin left on a slow run, and the next drawn blocks need a lever first:
+the d_cosim ladder runs (11 processor-minutes at tt) and the trim bench's crossings are the largest
+single shares. On a 2-core machine 128 to 151 processor-minutes need at least 64 to 76 minutes of
+wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
