@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all typical venv period-time fingers trim-step gmid plot layout layout-png extracted pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
+.PHONY: all typical venv period-time fingers trim-step gmid plot layout layout-png extracted lef pytest signoff pending test crossings corner-mismatch corner-mismatch-drawn thd-sweep logic flow ladder datasheet model-parameters model-mismatch model-thd model-spectrum model-trim model-records clean
 
 all: typical
 
@@ -28,22 +28,35 @@ gmid: venv
 plot: venv
 	$(PYTHON) tools/plot_response.py
 
-# drawn blocks: build/gds/CELL.gds from layout/CELL.py, each on the shapes of layout/common.py
-DRAWN := tsc_int1 tsc_int2 tsc_sum tsc_sh tsc_dac
-layout: $(DRAWN:%=layout-%)
+# drawn blocks: build/gds/CELL.gds from layout/CELL.py, each on the shapes of layout/common.py,
+# and the macro placed from their GDS
+DRAWN := tsc_int1 tsc_int2 tsc_sum tsc_sh tsc_dac tsc_bias tsc_clk
+layout: layout-tsc_biquad
 
 layout-%: venv
 	$(PYTHON) layout/$*.py build/gds/$*.gds
 
-# each drawn block extracted by signoff, with its parallel fingers merged for the whole-biquad benches
-extracted: $(DRAWN:%=extracted-%)
+layout-tsc_biquad: $(DRAWN:%=layout-%)
+
+# each drawn cell extracted by signoff, with its parallel fingers merged for the whole-biquad benches
+extracted: $(DRAWN:%=extracted-%) extracted-tsc_biquad
 
 extracted-%: layout-%
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice build/extracted/$*_merged.spice
 
+extracted-tsc_biquad: layout-tsc_biquad
+	signoff extract -D merged= signoff/tsc_biquad.toml tsc_biquad
+	$(PYTHON) tools/merge_fingers.py build/extracted/tsc_biquad.spice build/extracted/tsc_biquad_merged.spice
+
+# the macro's abstract, written by Magic from the drawn top
+lef: layout-tsc_biquad
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tsc_biquad_lef.tcl > build/lef/magic.log
+	test -s build/lef/tsc_biquad.lef
+
 layout-png: layout
-	for cell in $(DRAWN); do $${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(DRAWN) tsc_biquad; do $${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # t_p, the processor time of one whole-biquad period at tt, from one 73-period step run
 period-time: venv extracted
@@ -75,7 +88,7 @@ thd-sweep: venv
 # datasheet tables and curves from a whole signoff run of godtsc (SPEC: its spec folder, RUN: its name)
 SPEC ?= build/signoff/godtsc/spec
 RUN ?= last signoff run
-datasheet: venv
+datasheet: venv lef
 	$(PYTHON) tools/datasheet.py --spec $(SPEC) --run "$(RUN)"
 	$(PYTHON) tools/plot_response.py $(SPEC)/trim
 	$(PYTHON) tools/plot_code.py $(SPEC) "$(RUN)"
@@ -121,7 +134,7 @@ pytest: venv
 # They run one after another: beside the whole biquad's run they cost more processor time than
 # they save in wall time.
 CONFIGS := $(filter-out signoff/godtsc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml))) signoff/godtsc.toml
-signoff: venv extracted
+signoff: venv extracted lef
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -15,7 +15,9 @@ xcopy_bn vbn imaster vdd vdd sky130_fd_pr__pfet_01v8 l=16 w=2 m=13 mult=13 ad=0.
 * at four times their area, which halves the share of the tail error that every tail sees alike.
 xdiode_bn_top vbn vbn bn_mid vss sky130_fd_pr__nfet_01v8 l=16 w=4 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_bn_bot bn_mid vbn vss vss sky130_fd_pr__nfet_01v8 l=16 w=4 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdecap_bn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Two 15.655 um units give the 1.0 pF of one 22.2 um unit (the kit adds 0.15 um to each side), and
+* with the vcm units they stack in one column beside the drawn rows.
+xdecap_bn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15.655 l=15.655 m=2 mult=2
 
 * common-mode current
 * icm is a share of iref taken ahead of the trim, so vcm does not follow the code.
@@ -33,6 +35,7 @@ xcm_n3 cm2 vcm cm3 vss sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 p
 xcm_n4 cm3 vcm cm4 vss sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcm_n5 cm4 vcm vss vss sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcm_p vss vss vcm vcm sky130_fd_pr__pfet_01v8 l=16 w=0.42 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdecap_cm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* four 15.675 um units, the 2.0 pF of one 31.5 um unit
+xdecap_cm vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.675 l=15.675 m=4 mult=4
 
 .ends tsc_bias

@@ -15,16 +15,4 @@ x_int2 u2 v2 v1 vcm p1 p1b p2 p2b vbn vdd vss tsc_int2
 * output
 x_sum u1 v1 sum vcm vbn vdd vss tsc_sum
 x_sh sum out p1 p1b vbn vdd vss tsc_sh
-
-* estimated wire loads of the top-level routes
-cw_vbn vbn vss 60f
-cw_vcm vcm vss 60f
-cw_p1 p1 vss 40f
-cw_p1b p1b vss 40f
-cw_p2 p2 vss 30f
-cw_p2b p2b vss 30f
-cw_v1 v1 vss 20f
-cw_v2 v2 vss 15f
-cw_u1 u1 vss 10f
-cw_out out vss 20f
 .ends tsc_biquad

@@ -117,6 +117,8 @@ def _prepare(output, drive, length):
     if moved.size == 0:
         raise RecordError("the input holds no step")
     onset = int(moved[0])
+    if length is None:
+        length = drive.size - onset
     if onset < LEAST_BEFORE:
         raise RecordError(f"the record has {onset} samples before the step and the fit needs at least {LEAST_BEFORE}")
     end = onset + length
@@ -145,8 +147,8 @@ def _equation_error(y, x, onset, clock):
     return Fit(*map(float, solution), offset, float(np.sqrt(np.mean(residual**2))), clock)
 
 
-def fit_step(output, drive, length=SAMPLES, clock=CLOCK_HZ):
-    """Fit a held step response with a free numerator.
+def fit_step(output, drive, length=None, clock=CLOCK_HZ):
+    """Fit a held step response with a free numerator, over length samples from the step (default: all).
 
     output holds one record or several repeated records (one a row) taken with
     the same input; they are averaged. drive is the input, flat before the

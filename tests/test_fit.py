@@ -133,7 +133,16 @@ def test_equation_error_is_biased_by_noise(step):
 def test_truncated_record(step):
     record = reference_record(step)
     with pytest.raises(RecordError, match="63 samples after the step"):
-        fit_step(record[:-1], step[:-1])
+        fit_step(record[:-1], step[:-1], length=64)
+
+
+def test_short_record_is_fitted_whole(step):
+    # a transistor step run holds 40 samples after the step
+    short = step[:48]
+    fitted = fit_step(reference_record(short), short)
+    assert fitted.fc == pytest.approx(1000.0, rel=5e-4)
+    with pytest.raises(RecordError, match="40 samples after the step"):
+        fit_step(reference_record(short), short, length=64)
 
 
 def test_record_and_input_of_unequal_length(step):

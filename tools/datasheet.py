@@ -1,4 +1,5 @@
-"""Type out the datasheet's tables from a signoff run of signoff/godtsc.toml.
+"""Type out the datasheet's tables from a signoff run of signoff/godtsc.toml, and the macro's pin table
+from its LEF into the datasheet and the README.
 
 The electrical table comes from the run's values.csv, the trim table from the trim bench's logs and
 the offset table from the settled offset that the step fit finds at the default code.
@@ -16,12 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from godtsc.fit import fit_step  # noqa: E402
-from godtsc.spice import LEAD_IN, OUTPUT, read_samples  # noqa: E402
+from tools import lef_pins  # noqa: E402
+from godtsc.spice import LEAD_IN, OUTPUT, STEP_AFTER as AFTER, STEP_BEFORE as BEFORE, read_samples  # noqa: E402
 from godtsc.trim import DEFAULT_CODE  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = tuple(f"tt_sample_{index}" for index in range(1, 11))
-BEFORE, AFTER = 8, 64
 STEP_V = 0.01
 DEFAULT = f"code {DEFAULT_CODE}"
 
@@ -180,7 +181,9 @@ def main():
     parser.add_argument("--spec", type=Path, default=ROOT / "build/signoff/godtsc/spec",
                         help="the run's spec folder, holding values.csv and a folder per bench")
     parser.add_argument("--run", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build/lef/tsc_biquad.lef", help="the macro's LEF")
     arguments = parser.parse_args()
+    pins = lef_pins.table(arguments.lef)
 
     datasheet = ROOT / "doc" / "datasheet.md"
     text = datasheet.read_text()
@@ -190,8 +193,11 @@ def main():
     text = fill(text, "ladder table", electrical(values, LADDER_ROWS), arguments.run)
     text = fill(text, "trim table", trim_table(arguments.spec), arguments.run)
     text = fill(text, "offset table", offset_table(arguments.spec), arguments.run)
+    text = fill(text, "pin table", pins, "LEF that Magic writes from the drawn top (make lef)")
     datasheet.write_text(text)
-    print(f"wrote the tables of {datasheet}")
+    readme = ROOT / "README.md"
+    readme.write_text(fill(readme.read_text(), "pin table", pins, "LEF that Magic writes from the drawn top (make lef)"))
+    print(f"wrote the tables of {datasheet} and the pin table of {readme}")
 
 
 if __name__ == "__main__":

@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from godtsc.fit import REFERENCE, fit_step, response  # noqa: E402
-from godtsc.spice import LEAD_IN, OUTPUT, read_samples  # noqa: E402
+from godtsc.spice import LEAD_IN, OUTPUT, STEP_AFTER as AFTER, STEP_BEFORE as BEFORE, read_samples  # noqa: E402
 
-BEFORE, AFTER, STEP = 8, 64, 0.01
+STEP = 0.01
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
