@@ -72,6 +72,10 @@ class Blocks:
 .param code={self.code}
 """
 
+    def wire_load(self, net):
+        """The top level's route on a net as a capacitance for a deck, from the netlist simulated here."""
+        return f"{route_load(Path(self.netlist).read_text(), net):.6g}"
+
     def run(self, name, deck, output=None):
         folder = Path(self.folder) / name
         run_deck(folder, deck, output or "none")
@@ -79,13 +83,44 @@ class Blocks:
         return folder, log
 
 
-def wire_load(net):
-    """The top level's estimated wire load on a net, in farads."""
-    text = (ROOT / "cells" / "tsc_biquad.spice").read_text()
-    found = re.search(rf"(?im)^cw_{net}\s+{net}\s+vss\s+(\S+)\s*$", text)
+# the blocks' own ports on each top-level net that the model's block benches load
+ROUTED = {"u1": (("tsc_int1", "u1"), ("tsc_sum", "u1")),
+          "v1": (("tsc_int1", "v1"), ("tsc_int2", "v1"), ("tsc_sum", "v1")),
+          "v2": (("tsc_int1", "v2"), ("tsc_int2", "v2")),
+          "out": (("tsc_sh", "out"),)}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def _farads(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpfa])?f?", text.lower())
     if found is None:
-        raise SimulationError(f"the top level has no wire load cw_{net}")
-    return found.group(1)
+        raise SimulationError(f"the capacitor value '{text}' can't be read")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def _net_capacitance(body, net):
+    """Every capacitor on the net inside one subcircuit, couplings to other nets taken as grounded."""
+    total = 0.0
+    for line in body.splitlines():
+        parts = line.split()
+        if len(parts) >= 4 and parts[0][:1] in "cC" and net in (parts[1].lower(), parts[2].lower()):
+            total += _farads(parts[3])
+    return total
+
+
+def route_load(netlist_text, net):
+    """The top level's route capacitance on a net in farads: all of the net's capacitance in tsc_biquad
+    less what the blocks on it hold on their own ports (0 for a schematic top level with schematic blocks)."""
+    cells = {name.lower(): body for name, body in
+             re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", netlist_text)}
+    missing = [name for name in ("tsc_biquad", *(cell for cell, _ in ROUTED[net])) if name not in cells]
+    if missing:
+        raise SimulationError(f"the netlist defines no {', '.join(missing)}, so the route of {net} can't be read")
+    load = _net_capacitance(cells["tsc_biquad"], net) - sum(_net_capacitance(cells[cell], port)
+                                                             for cell, port in ROUTED[net])
+    if load < -1e-16:
+        raise SimulationError(f"the blocks hold {-load * 1e15:.1f} fF more on {net} than the whole top level")
+    return max(load, 0.0)
 
 
 def figures(log, expected):
@@ -211,29 +246,29 @@ wrdata states.txt {saved}
 """
 
 
-def int1_instance(name, drive, v2, own_v1, start):
-    """tsc_int1 with its summing-stage and wire loads; drive is the input against v1."""
+def int1_instance(blocks, name, drive, v2, own_v1, start):
+    """tsc_int1 with its summing-stage and route loads; drive is the input against v1."""
     v1 = f"v1_{name}" if own_v1 else "v1pin"
     lines = CLOCK.format(name=name)
     lines += f"vin_{name} in_{name} {v1} {drive:.9g}\n"
     lines += (f"x_{name} in_{name} u_{name} {v1} {v2} vcm p1_{name} p1b_{name} p2_{name} p2b_{name} "
               f"vbn vdd 0 tsc_int1\n")
     lines += f"x_sum_{name} u_{name} {v1} sum_{name} vcm vbn vdd 0 tsc_sum\n"
-    lines += f"cw_u_{name} u_{name} 0 {wire_load('u1')}\n"
+    lines += f"cw_u_{name} u_{name} 0 {blocks.wire_load('u1')}\n"
     if own_v1:
-        lines += f"cw_v1_{name} {v1} 0 {wire_load('v1')}\n"
+        lines += f"cw_v1_{name} {v1} 0 {blocks.wire_load('v1')}\n"
     return lines, f"v(u_{name})={{vic+{start:.9g}}}" + (f" v({v1})={{vic}}" if own_v1 else "")
 
 
-def int2_instance(name, drive, own_v2, start):
-    """tsc_int2 with its wire loads; drive is v1 against vcm."""
+def int2_instance(blocks, name, drive, own_v2, start):
+    """tsc_int2 with its route loads; drive is v1 against vcm."""
     v2 = f"v2_{name}" if own_v2 else "v2pin"
     lines = CLOCK.format(name=name)
     lines += f"vin_{name} in_{name} vcm {drive:.9g}\n"
     lines += (f"x_{name} u_{name} {v2} in_{name} vcm p1_{name} p1b_{name} p2_{name} p2b_{name} "
               f"vbn vdd 0 tsc_int2\n")
     if own_v2:
-        lines += f"cw_v2_{name} {v2} 0 {wire_load('v2')}\n"
+        lines += f"cw_v2_{name} {v2} 0 {blocks.wire_load('v2')}\n"
     return lines, f"v(u_{name})={{vic+{start:.9g}}}" + (f" v({v2})={{vic}}" if own_v2 else "")
 
 
@@ -274,7 +309,7 @@ def measure_int1(blocks):
                                         ("b_up", 0.0, "v2_up", False, 0.0), ("b_down", 0.0, "v2_down", False, 0.0),
                                         ("high", 0.0, "vcm", False, START), ("low", 0.0, "vcm", False, -START),
                                         ("buf_high", 0.0, "vcm", True, START), ("buf_low", 0.0, "vcm", True, -START)):
-        lines, condition = int1_instance(name, drive, v2, own, start)
+        lines, condition = int1_instance(blocks, name, drive, v2, own, start)
         deck += lines
         conditions.append(condition)
     deck += ".ic " + " ".join(conditions) + "\n"
@@ -302,7 +337,7 @@ def measure_int2(blocks):
     for name, drive, own, start in (("c_up", DRIVE, False, 0.0), ("c_down", -DRIVE, False, 0.0),
                                     ("high", 0.0, False, START), ("low", 0.0, False, -START),
                                     ("buf_high", 0.0, True, START), ("buf_low", 0.0, True, -START)):
-        lines, condition = int2_instance(name, drive, own, start)
+        lines, condition = int2_instance(blocks, name, drive, own, start)
         deck += lines
         conditions.append(condition)
     deck += ".ic " + " ".join(conditions) + "\n"
@@ -362,7 +397,7 @@ echo "cint2 = $&cint2"
 def measure_cint(blocks):
     """Capacitance on each integrating node with phase 1 closed, parasitics included."""
     deck = blocks.prefix("model block bench: capacitance on the integrating nodes")
-    deck += CINT_BENCH.format(load_u1=wire_load("u1"), hz=CINT_HZ)
+    deck += CINT_BENCH.format(load_u1=blocks.wire_load("u1"), hz=CINT_HZ)
     _, log = blocks.run("cint", deck)
     found = figures(log, ["cint1", "cint2"])
     if min(found.values()) <= 0.0:
@@ -409,7 +444,7 @@ def measure_output(blocks):
     """Gains from U1 and V1 to the held output, its offset, and the lag behind a phase-1 ramp."""
     u1, v1 = output_sources(SUM_STEP)
     deck = blocks.prefix("model block bench: summing stage and sample-and-hold")
-    deck += OUTPUT_BENCH.format(u1=u1, v1=v1, load_out=wire_load("out"), stop=5 * PERIOD)
+    deck += OUTPUT_BENCH.format(u1=u1, v1=v1, load_out=blocks.wire_load("out"), stop=5 * PERIOD)
     folder, _ = blocks.run("output", deck, "states.txt")
     time, trace = read_table(folder / "states.txt", ["v(out)", "v(vcm)"])
     held = at(time, trace["v(out)"] - trace["v(vcm)"], np.arange(1, 5) * PERIOD + SAMPLE_AT)

@@ -167,11 +167,12 @@ bias = place("tsc_bias", MARGIN, FLOOR)
 dac = place("tsc_dac", bias.right + 3 * GAP, FLOOR)
 
 middle = max(bias.top, dac.top) + 2.0
-# The clock tracks are spread and ordered so that no complementary pair, which switches together, runs side
-# by side: at a 1.2 um pitch in the order p1, p1b, p2, p2b they held 66 fF between p1 and p1b.
+# The clock tracks are spread and ordered so that no phase runs beside its complement, which switches
+# with it (doc/notes/clock-route-skew.md).
+CLOCKS = ("p1", "p2", "p1b", "p2b")
 CLOCK_PITCH = 2.4
 MIDDLE = {"vdd": middle + 1.5, "vss": middle + 4.5}
-MIDDLE.update({net: middle + 7.0 + CLOCK_PITCH * index for index, net in enumerate(("p1", "p2", "p1b", "p2b"))})
+MIDDLE.update({net: middle + 7.0 + CLOCK_PITCH * index for index, net in enumerate(CLOCKS)})
 top_row = MIDDLE["p2b"] + 3.0
 column = max(bias.pins[net][0] for net in ("vbn", "vcm"))
 clk = place("tsc_clk", column + GAP, top_row)
@@ -213,7 +214,6 @@ def clock_drop(block, net, slot, outward):
     return gap
 
 
-CLOCKS = ("p1", "p2", "p1b", "p2b")
 for slot, net in enumerate(CLOCKS):
     xs = [reach(clk, net, "bottom", MIDDLE[net]), clock_drop(int2, net, slot, -1), clock_drop(int1, net, slot, 1)]
     if net in ("p1", "p1b"):
@@ -225,7 +225,7 @@ for net in ("vbn", "vcm"):
     join(net, TOP[net], [(bias, "top"), (int2, "top"), (int1, "top"), (summer, "top")] +
          ([(sh, "top")] if net == "vbn" else []))
 
-# master and common-mode currents, over tsc_bias's decoupling capacitors
+# master and common-mode currents, above tsc_bias, whose decoupling capacitors fill its right side
 join("imaster", bias.top + 3.0, [(dac, "top"), (bias, "top")])
 join("icm", bias.top + 3.0 + PITCH, [(dac, "top"), (bias, "top")])
 

@@ -262,3 +262,50 @@ def test_trim_on_model(binary, tmp_path):
     assert found.code in (15, 16)
     with pytest.raises(model.ModelError):
         model.with_code(slow, 32)
+
+
+# route loads of the top level, read from the netlist a bench simulates
+
+ROUTES = """.subckt tsc_int1 in u1 v1 v2 vcm p1 p1b p2 p2b vbn vdd vss
+C0 u1 vss 40f
+C1 v1 u1 2f
+.ends
+.subckt tsc_int2 u2 v2 v1 vcm p1 p1b p2 p2b vbn vdd vss
+C0 v1 vss 5f
+C1 v2 vss 0.01p
+.ends
+.subckt tsc_sum u1 v1 sum vcm vbn vdd vss
+C0 u1 vss 1.5e-15
+.ends
+.subckt tsc_sh sum out p1 p1b vbn vdd vss
+C0 out vss 70f
+.ends
+.subckt tsc_biquad in out vcm iref phi1 phi2 trim4 trim3 trim2 trim1 trim0 vdd vss
+C0 u1 vss 44.5f
+C1 v1 u1 2f
+C2 v1 vss 60f
+C3 v2 p1 13f
+C4 out vss 73f
+.ends
+"""
+
+
+def test_route_load_is_the_top_levels_own_capacitance():
+    assert model.route_load(ROUTES, "u1") == pytest.approx(5e-15)
+    assert model.route_load(ROUTES, "v1") == pytest.approx(55e-15)
+    assert model.route_load(ROUTES, "v2") == pytest.approx(3e-15)
+    assert model.route_load(ROUTES, "out") == pytest.approx(3e-15)
+
+
+def test_route_load_of_a_schematic_top_level_is_zero():
+    bare = "\n".join(line for line in ROUTES.splitlines() if not line.startswith("C"))
+    assert model.route_load(bare, "v1") == 0.0
+
+
+def test_route_load_refuses_a_missing_cell_or_a_top_level_smaller_than_its_blocks():
+    with pytest.raises(model.SimulationError, match="no tsc_sum"):
+        model.route_load(ROUTES.replace(".subckt tsc_sum", ".subckt other_sum"), "u1")
+    with pytest.raises(model.SimulationError, match="more on out"):
+        model.route_load(ROUTES.replace("C4 out vss 73f", "C4 out vss 7f"), "out")
+    with pytest.raises(model.SimulationError, match="can't be read"):
+        model.route_load(ROUTES.replace("C2 v1 vss 60f", "C2 v1 vss sixty"), "v1")

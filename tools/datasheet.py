@@ -26,10 +26,11 @@ SAMPLES = tuple(f"tt_sample_{index}" for index in range(1, 11))
 STEP_V = 0.01
 DEFAULT = f"code {DEFAULT_CODE}"
 
-EXTRACTED = "transistors, five blocks extracted"
-DAC = "transistors, extracted tsc_dac, schematic tsc_bias"
+EXTRACTED = "transistors, drawn macro extracted"
+BLOCKS = "transistors, tsc_int1, tsc_int2 and tsc_sh extracted"
+DAC = "transistors, tsc_dac and tsc_bias extracted"
 SCHEMATIC = "transistors, schematic"
-LADDER = "transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted"
+LADDER = "transistors, the ladder's int1 and int3 schematic, every other block extracted"
 
 # row, parameter, conditions, source
 ROWS = [
@@ -45,7 +46,7 @@ ROWS = [
     ("supply_current_trimmed", "Supply current", "trimmed code, at the corner's supply and temperature", EXTRACTED),
     ("supply_current_highest_code", "Supply current", "code 31, 70 °C, 1.98 V", EXTRACTED),
     ("function_corners", "Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz", f"{DEFAULT}, three 10 mV tones", EXTRACTED),
-    ("buffer_stability", "Phase margin of the buffers and dump loops", "real loads, hold switch open and closed", EXTRACTED),
+    ("buffer_stability", "Phase margin of the buffers and dump loops", "real loads, hold switch open and closed", BLOCKS),
     ("noise", "Output noise, 500 Hz to 2 kHz", f".noise estimate, {DEFAULT}", "transistors, schematic (estimate)"),
     ("charge_extracted", "Integrator charge per phase 1, extracted against schematic", "", "merged extraction of tsc_int1 against its schematic"),
     ("vcm_window", "vcm, lowest over every code", "0 to 70 °C, 1.62 to 1.98 V", DAC),
@@ -58,9 +59,9 @@ ROWS = [
     ("trim_range_low", "fc at code 0 under 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("trim_range_high", "fc at code 31 over 1 kHz", "27 °C, 1.8 V", EXTRACTED),
     ("sampled_load_loss", "Loss into a sampling 2 pF next stage", "1 kHz", EXTRACTED),
-    ("model_agreement", "Model against transistors, centre frequency", DEFAULT, "model against transistors, five blocks extracted"),
-    ("model_q_agreement", "Model against transistors, Q", DEFAULT, "model against transistors, five blocks extracted"),
-    ("model_gain_agreement", "Model against transistors, centre gain", DEFAULT, "model against transistors, five blocks extracted"),
+    ("model_agreement", "Model against transistors, centre frequency", DEFAULT, "model against transistors, drawn macro extracted"),
+    ("model_q_agreement", "Model against transistors, Q", DEFAULT, "model against transistors, drawn macro extracted"),
+    ("model_gain_agreement", "Model against transistors, centre gain", DEFAULT, "model against transistors, drawn macro extracted"),
 ]
 
 LADDER_ROWS = [

@@ -16,6 +16,28 @@ integrator and the only closed loops are the unity-feedback buffers. The circuit
 "Biquadratic Transconductance Switched-Capacitor Filters" (sections II and III), with the
 integrator and summing circuits of that paper.
 
+## The macro
+
+godtsc is delivered as one hard macro, tsc_biquad: the GDS that layout/tsc_biquad.py places from
+the seven drawn blocks (`make layout`, build/gds/tsc_biquad.gds) and the LEF abstract that Magic
+writes from it (`make lef`, build/lef/tsc_biquad.lef). Neither is committed. The macro is 561.0 µm ×
+529.4 µm (0.297 mm²). The bias and the trim DAC sit in the bottom row, and the clock buffers, the
+two integrators (tsc_int1 mirrored, so its channel faces the summing stage), the summing stage and
+the output sample-and-hold in the top row. A channel between the rows carries the four phases and a
+vdd and a vss rail, and a channel over the top row carries v1, v2, vcm and vbn. A vdd ring on an
+n-tap in its own well runs round the whole macro outside a vss ring on a p-tap.
+
+![tsc_biquad as drawn](doc/tsc_biquad_layout.png)
+
+Every pin is on the macro's edge, labelled on metal in the top cell. The table is typed out from the
+LEF by tools/datasheet.py; positions are along the pin's side from the lower-left corner.
+
+<!-- pin table: typed out by tools/datasheet.py -->
+<!-- end of pin table -->
+
+The electrical figures under Results come from the whole-biquad benches on the drawn macro's own
+extraction, with every route between the blocks.
+
 ## Block diagram
 
 ```
@@ -146,31 +168,34 @@ pulse-source run's.
 ### Drawn blocks
 
 Each drawn block has a configuration of its own (signoff/tsc_int1.toml, tsc_int2, tsc_sum, tsc_sh,
-tsc_dac) that includes the locked limits of the drawn blocks (kind analog, tt, ss_cold and ff_hot)
-and judges the finger-by-finger extraction. In the same CI run every one ended SIGNOFF PASS: no DRC
+tsc_dac, tsc_bias and tsc_clk) that includes the locked limits of the drawn blocks (kind analog, tt,
+ss_cold and ff_hot) and judges the finger-by-finger extraction, and signoff/tsc_biquad.toml judges
+the drawn macro on the same limits. In the CI run named above every one ended SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or in Magic's full rules, an LVS match against the finger-true
 schematic, and its own rows met at every corner. Area and wiring capacitance are signoff's lvs and
 pex figures.
 
-| Block | Area (µm²) | Wiring (fF) | LVS | Rows, worst corner (limit) | Layout fault |
+| Cell | Area (µm²) | Wiring (fF) | LVS | Rows, worst corner (limit) | Layout fault |
 |---|---|---|---|---|---|
-| tsc_int1 | 40,003 | 1,430 | 50 devices, 12 ports | charge per phase 1 against the schematic -0.67% at ff_hot (±3%) | finger_pattern_typo, caught by LVS |
-| tsc_int2 | 33,391 | 1,050 | 37 devices, 11 ports | charge per phase 1 against the schematic -0.53% at ff_hot (±3%) | |
+| tsc_int1 | 40,003 | 1,430 | 50 devices, 12 ports | charge per phase 1 against the schematic -0.69% at ff_hot (±3%) | finger_pattern_typo, caught by LVS |
+| tsc_int2 | 33,391 | 1,050 | 37 devices, 11 ports | charge per phase 1 against the schematic -0.57% at ff_hot (±3%) | |
 | tsc_sum | 10,727 | 880 | 39 devices, 7 ports | gains to the sum node -0.72% at ss_cold (±1.2%), time constant 0.41 µs at ss_cold (0.5 µs) | |
-| tsc_sh | 20,268 | 1,042 | 19 devices, 7 ports | held error -0.80% at ss_cold (±1%), next stage's pull 0.024% at ff_hot (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs at ss_cold (0.25 µs) | |
+| tsc_sh | 20,268 | 1,042 | 19 devices, 7 ports | held error -0.81% at ss_cold (±1%), next stage's pull 0.023% at ff_hot (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs at ss_cold (0.25 µs) | |
 | tsc_dac | 77,478 | 6,227 | 42 devices, 10 ports | largest step 2.219% at ff_hot (2.3%), monotonic at every corner | dac_unit_in_group3, caught by LVS |
+| tsc_bias | 11,429 | 1,226 | 14 devices, 6 ports | vcm 0.927 to 0.981 V with imaster at codes 0 and 31 over supply and temperature (0.9 to 1.0 V); tail current per µA of imaster 43.98 nA at code 0, ff_hot (44.5 at most) and 44.19 nA at code 31, ss_cold (43.5 at least) | |
+| tsc_clk | 925 | 72 | 16 devices, 8 ports | into the switches of the drawn blocks and the macro's extracted clock routes: slowest edge 2.49 ns (20 ns), skew of a phase against its complement 0.58 ns (1 ns), non-overlap 995.5 ns (25 ns at least), all at ss_cold | |
+| tsc_biquad | 297,010 | 13,814 | 217 devices, 13 ports | supply current at code 31 on the merged extraction 11.68 µA at ff_hot (12 µA); LEF size, pins and cover checked | iref_open, caught by LVS |
 
 The held-error row of tsc_sh keeps 0.2% of margin at ss_cold. Without mismatch the DAC's largest
 step is the ratio law's 2.22% at every corner. 30 mismatch samples at tt (`signoff sim
-signoff/tsc_dac.toml dac --corner tt --samples 30`, not a row) read 2.221% to 2.351% on the
-extraction, and 2 of them exceed 2.3%, as 7 of 30 do on the schematic, so that is the units' own
-mismatch. The fc step between the two codes that bracket 1 kHz, which sets the trim, stayed under
-1.5% on the ten samples of the CI run and on the ten at each end corner of `make
-corner-mismatch-drawn` (at most 1.47%).
+signoff/tsc_dac.toml dac --corner tt --samples 30`, commit 5220279, not a row) read 2.221% to 2.351%
+on the extraction, and 2 of them exceed 2.3%, as 7 of 30 do on the schematic, so that is the units'
+own mismatch. The fc step between the two codes that bracket 1 kHz, which sets the trim, stayed
+under 1.5% on the ten samples of the CI run.
 
 ![tsc_int1 as drawn](doc/tsc_int1_layout.png) ![tsc_int2 as drawn](doc/tsc_int2_layout.png) ![tsc_sum as drawn](doc/tsc_sum_layout.png)
 
-![tsc_sh as drawn](doc/tsc_sh_layout.png) ![tsc_dac as drawn](doc/tsc_dac_layout.png)
+![tsc_sh as drawn](doc/tsc_sh_layout.png) ![tsc_dac as drawn](doc/tsc_dac_layout.png) ![tsc_bias as drawn](doc/tsc_bias_layout.png) ![tsc_clk as drawn](doc/tsc_clk_layout.png)
 
 ## Use
 
@@ -178,8 +203,9 @@ corner-mismatch-drawn` (at most 1.47%).
 bench prints the tone gains and the selectivity at the default code, and the trim bench prints fc,
 Q and the centre gain after trim.
 
-`make test` runs what CI runs: the layout and its extraction, the pytest cases, then `signoff run`
-whole on signoff/tsc_int1.toml and signoff/godtsc.toml, then the list of what is still open
+`make test` runs what CI runs: the layout of the seven blocks and the macro, their extractions and
+the macro's LEF, the pytest cases, then `signoff run` whole on every configuration in signoff/ (each
+drawn block, the macro tsc_biquad, and godtsc last), then the list of what is still open
 (signoff/pending).
 
 Other targets run single benches or records outside CI:
@@ -189,7 +215,8 @@ Other targets run single benches or records outside CI:
 | `make logic`, `make flow` | the phase generator's testbenches, and its stock OpenROAD flow |
 | `make ladder` | the ladder at tt with tsc_phase_gen in d_cosim, and doc/ladder_response.png |
 | `make model-records` | the model's THD, spectrum and trim records (doc/model_thd.md, doc/model_spectrum.md, doc/model_trim.md) from the last signoff run's parameter files |
-| `make datasheet RUN="..."` | the datasheet's tables and curves from the last whole signoff run |
+| `make lef` | the macro's LEF abstract, written by Magic from the drawn top (build/lef/tsc_biquad.lef) |
+| `make datasheet RUN="..."` | the datasheet's tables and curves from the last whole signoff run, and the pin table from the LEF |
 | `make corner-mismatch`, `make thd-sweep`, `make crossings` | the transistor sweeps recorded in doc/ |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
@@ -265,7 +292,7 @@ The circuit departs from the first plan in the following places:
 
 ### Layout
 
-Five blocks are drawn: tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac. Each is one short gdstk
+All seven blocks are drawn: tsc_int1, tsc_int2, tsc_sum, tsc_sh, tsc_dac, tsc_bias and tsc_clk. Each is one short gdstk
 script in layout/ on the shapes of layout/common.py (the kit's layer table, a multi-finger device
 strip with its contacts, dummies, tap bars, via stacks and MIM units). A script places its devices
 at hand-chosen coordinates and takes every terminal on a straight met1 stub to a channel of vertical
@@ -280,6 +307,27 @@ labelled on met2 in the block's top cell.
 | tsc_sum | the inputs and the load in the mirrored pattern l u l v l l v l u l, so all three share one centroid, each finger's pair sides interleaved and the tails under the same pattern; the mirrors in one nwell |
 | tsc_sh | each buffer's pair in 12-finger rows in the order A B B A, closed by dummies; the sample switch beside its 1 pF unit in a band between the two buffers, with p1 and p1b at the far side of the channel, so no clock wire crosses the hold bus |
 | tsc_dac | the 229 units (a 4/20 nfet_01v8 under its 4/1 low-threshold cascode, on one gate bar) in a 7 × 33 array inside a ring of dummy units; the one-unit group at the centre cell and every other group in point-symmetric pairs spread along a serpentine, so that each group's centroid is the array's centre (the script asserts it); column buses on met2 joined by met3 straps; the PMOS pair of 16 and 64 fingers interleaved in an nwell of its own |
+| tsc_bias | the master diode's 55 fingers and the vbn copy's 13 in fourteen rows of five slots about a tap bar, the copy placed so that both centroids fall on the array's middle (both counts are odd, so no point-symmetric pattern can; doc/notes/bias-mirror-centroid.md, the script asserts it); the two halves of the vbn diode stack alternating in pairs in four rows, with one centroid; the decoupling capacitors as six square MIM units in one column beside the rows |
+| tsc_clk | the sixteen inverter strips in one stack, every pfet in one nwell with phase 1's nfets under it and phase 2's over it; in the channel a quiet bus runs between the two inner nodes that swing against each other (doc/notes/clock-complement-skew.md) |
+
+layout/tsc_biquad.py places the seven blocks from their GDS in two rows and joins their pins with
+straight met3 and met4 routes at coordinates taken from the blocks' own labels and bus ends, with no
+router. tsc_int1 is mirrored, so its channel faces the summing stage's and u1 and v1 cross over on
+met3 links of about 30 µm at the height of their buses. The clock routes run in a channel between the
+rows and leave each block on a drop of their own in the gap beside it, 2 µm from the next, in the
+order p1, p2, p1b, p2b, so that no phase runs beside its complement (doc/notes/clock-route-skew.md).
+The hold nodes v1 and v2, vcm and vbn run in a channel over the top row, so no clock runs beside an
+integrating or hold node. The u1 link crosses tsc_int1's clock buses and the clock drops beside it
+at right angles, which adds 0.6 fF between u1 and the four phases in all (the macro's extraction
+against the blocks' own): a charge of the same size every period, which the filter's zero at DC
+removes. The script keeps a list of the met3 and met4 it draws, net by net, and stops wherever a
+new shape would come within 0.3 µm of another net's route or of a block's own met3 or met4
+(doc/notes/top-route-short.md). The supply rings (vdd outside, vss inside, met3 along the top and
+bottom and met4 up the sides) sit over an n-tap in its own well and a p-tap, and a vdd and a vss
+rail cross the middle channel. Every pin is labelled on metal in the top cell at the macro's edge,
+and the DAC's inputs fan out to a 2 µm pitch on the south edge. `make lef` reads the GDS into Magic,
+makes each label a port with its direction and use, and writes the abstract with `lef write -hide`,
+so all other metal is under obstructions.
 
 The notes in doc/notes/ give the cause and the fix of each design failure met on the way.
 
@@ -345,7 +393,7 @@ reach 1 kHz, the production trim reading (averaging, turned-over records, refuse
 reading, the finger merge, the finger bench's judging, and the errors raised for a truncated record
 and for a missing or garbled simulation output or supply-current line. One case runs the whole
 biquad in ngspice for ten periods. Further cases check the model's parameter files, the logic and
-flow reports, and the ladder's fit. signoff then plants nine faults in copies
+flow reports, the ladder's fit and the pin table read from a LEF. signoff then plants ten faults in copies
 of the project, each a slip that a designer could make:
 
 | Fault | Slip | Caught by |
@@ -355,12 +403,12 @@ of the project, each a slip that a designer could make:
 | gm_c_five_fingers | gm_c in tsc_int2 written and drawn with five fingers where six are meant | the row model_k21_ratio |
 | ladder_shunt_fingers | the ladder's shunt-tank feedback drawn with six fingers where five are meant | the row ladder_shape |
 | nonoverlap_short | the phase generator's non-overlap count one cycle short | the row logic_bench |
-
 | finger_pattern_typo (signoff/tsc_int1.toml) | the transconductor row's finger pattern mistyped in layout/tsc_int1.py, so gm_a gets five fingers and gm_b four | LVS of tsc_int1 |
 | dac_unit_in_group3 (signoff/tsc_dac.toml) | one unit of the DAC's 16 group wired to the 8 group's mid node and drain bus in layout/tsc_dac.py | LVS of tsc_dac |
+| iref_open (signoff/tsc_biquad.toml) | iref left off the list of the DAC's inputs that fan out to the macro's south edge in layout/tsc_biquad.py, so the reference has no route and no pin | LVS of tsc_biquad |
 
 Both faults of tsc_int2 are slips made alike in the schematic and the layout, so the drawn cell still
-matches and only the rows see them; their build step re-extracts tsc_int2 in the copy.
+matches and only the rows see them; their build step re-extracts tsc_int2 and the macro in the copy.
 
 The gm_c fault moves the model. In the run named under Results, the model bench of the patched
 copy read k21 at 0.2206 against 0.2648 (−16.7%) at tt, k21/k11 at 1.249 to 1.254 over the three
@@ -587,7 +635,7 @@ and the default width is a bench of its own so that the two run side by side.
 | model/ | the real-number model and its step testbench |
 | flow/ | the phase generator's configuration of the stock OpenROAD flow |
 | tests/ | pytest cases, cases/ for inputs written here, faults/ for the planted faults |
-| tools/ | the gm/ID sweep, the layout merge, the datasheet's tables and plots, the model records and the transistor sweeps |
-| layout/ | one gdstk script a drawn block, and the shapes they share (common.py) |
-| signoff/ | the sign-off configurations (the whole biquad and each drawn block), the locked limits and the pending list |
+| tools/ | the gm/ID sweep, the layout merge, the LEF's pin table, the datasheet's tables and plots, the model records and the transistor sweeps |
+| layout/ | one gdstk script a drawn block, the macro's placement script (tsc_biquad.py) and the Magic script that writes its LEF, and the shapes the blocks share (common.py) |
+| signoff/ | the sign-off configurations (the whole biquad, each drawn block and the drawn macro), the locked limits and the pending list |
 | doc/ | the design review table and notes on design failures |

@@ -13,6 +13,25 @@ at the 25 kHz clock. Every coefficient is a ratio of transconductor fingers time
 phase-1 width and C the 10 pF integrating capacitor, so the centre scales with τ and with the trim
 current and the shape stays put.
 
+## The macro
+
+godtsc is one hard macro, tsc_biquad, 561.0 µm × 529.4 µm (0.297 mm²) on sky130A, with its GDS
+from layout/tsc_biquad.py and its LEF abstract written from the GDS by Magic. The bias and the trim
+DAC sit in the bottom row, and the clock buffers, the two integrators, the summing stage and the
+output sample-and-hold in the top row. The four phases run in a channel between the rows, and the
+integrators' hold nodes, vcm and vbn in a channel over the top row, so no clock runs beside an
+integrating or hold node. A vdd ring on an n-tap and a vss ring on a p-tap run round the macro.
+Every pin is on the macro's edge. The metal of the macro goes up to met4, and the LEF puts every
+layer up to met4 under obstructions except the pins.
+
+![tsc_biquad as drawn](tsc_biquad_layout.png)
+
+<!-- pin table: typed out by tools/datasheet.py -->
+<!-- end of pin table -->
+
+The electrical characteristics below are simulated on the drawn macro's extraction, with every
+route between the blocks.
+
 ## Block diagram
 
 ```
@@ -71,11 +90,11 @@ the centre by the same ratio, and tsc_phase_gen below makes the clock with a pro
 
 Figures come from `signoff run signoff/godtsc.toml` at the tt (27 °C, 1.8 V), ss_cold (ss, 0 °C,
 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C) corners, with supply and
-temperature crossings for the drift row and ten mismatch samples at tt. "Five blocks extracted"
-means the whole biquad on transistors with tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as their
-capacitance extractions, fingers merged into the finger-true form, and tsc_bias, tsc_clk and the
-top-level wiring as schematic. Min and max are taken over every corner and sample of the row, and
-typ is the tt figure.
+temperature crossings for the drift row and ten mismatch samples at tt. "Drawn macro extracted"
+means the whole biquad on transistors as the drawn tsc_biquad, extracted by signoff (capacitance
+only) with its parallel fingers merged into the finger-true form, so the routes between the blocks
+count. The block benches take each drawn block's own extraction. Min and max are taken over every
+corner and sample of the row, and typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
 From the clean-clone CI run of commit 5220279.
@@ -235,24 +254,27 @@ as schematics, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted), against the ide
 
 ## Layout
 
-Five blocks are drawn, each signed off alone (DRC in KLayout and Magic, LVS, and rows of its own on
-its extraction at tt, ss_cold and ff_hot). Area and wiring capacitance are signoff's figures from
-the clean-clone CI run of commit 5220279. The wiring is Magic's extracted capacitance, finger by
-finger, beside the devices.
+The macro (above) is placed from seven drawn blocks. Each block and the macro are signed off alone
+(DRC in KLayout and Magic, LVS, and rows of their own on the extraction at tt, ss_cold and ff_hot).
+Area and wiring capacitance are signoff's figures from the clean-clone CI run of commit 05a65d9.
+The wiring is Magic's extracted capacitance, finger by finger, beside the devices.
 
-| Block | Area | Wiring | Rows on the extracted block (worst corner) |
+| Cell | Area | Wiring | Rows on the extracted cell (worst corner) |
 |---|---|---|---|
-| tsc_int1 | 40,003 µm² | 1,430 fF | charge per phase 1 against the schematic -0.67% (±3%) |
-| tsc_int2 | 33,391 µm² | 1,050 fF | charge per phase 1 against the schematic -0.53% (±3%) |
+| tsc_int1 | 40,003 µm² | 1,430 fF | charge per phase 1 against the schematic -0.69% (±3%) |
+| tsc_int2 | 33,391 µm² | 1,050 fF | charge per phase 1 against the schematic -0.57% (±3%) |
 | tsc_sum | 10,727 µm² | 880 fF | gains -0.72% (±1.2%), time constant 0.41 µs (0.5 µs at most) |
-| tsc_sh | 20,268 µm² | 1,042 fF | held error -0.80% (±1%), next-stage pull 0.024% (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs (0.25 µs at most) |
+| tsc_sh | 20,268 µm² | 1,042 fF | held error -0.81% (±1%), next-stage pull 0.023% (±0.14%), sample lag 0.20 µs and output time constant 0.21 µs (0.25 µs at most) |
 | tsc_dac | 77,478 µm² | 6,227 fF | largest step 2.219% (2.3% at most), monotonic |
+| tsc_bias | 11,429 µm² | 1,226 fF | vcm 0.927 to 0.981 V at codes 0 and 31 over supply and temperature (0.9 to 1.0 V), tail current per µA of imaster within 43.5 to 44.5 nA at the trim's ends |
+| tsc_clk | 925 µm² | 72 fF | edge 2.49 ns (20 ns at most), skew 0.58 ns (1 ns at most), non-overlap 995.5 ns (25 ns at least), into the drawn loads and routes |
+| tsc_biquad | 297,010 µm² | 13,814 fF | supply current at code 31 11.68 µA (12 µA at most); LEF size, pins and cover |
 
 ![tsc_int1 as drawn](tsc_int1_layout.png) ![tsc_int2 as drawn](tsc_int2_layout.png) ![tsc_sum as drawn](tsc_sum_layout.png)
 
-![tsc_sh as drawn](tsc_sh_layout.png) ![tsc_dac as drawn](tsc_dac_layout.png)
+![tsc_sh as drawn](tsc_sh_layout.png) ![tsc_dac as drawn](tsc_dac_layout.png) ![tsc_bias as drawn](tsc_bias_layout.png) ![tsc_clk as drawn](tsc_clk_layout.png)
 
-tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as drawn, each at its own scale.
+The seven blocks as drawn, each at its own scale.
 
 ## Phase generator
 
@@ -318,9 +340,7 @@ From the clean-clone CI run of commit 5220279.
 
 - Noise is an estimate from .noise of the blocks, folded as sampled data, since ngspice has no
   periodic noise analysis and its devices are silent in transient. No transient noise run was made.
-- tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac are drawn and simulated as extracted
-  (capacitance only, no wire resistance). tsc_bias and tsc_clk are schematics, the wiring between
-  the blocks is the top level's estimated wire loads, and no layout of the whole macro exists. The
+- The macro is drawn and simulated as extracted with capacitance only, no wire resistance. The
   ladder's own integrators (int1 and int3) are schematics.
 - The noise estimate takes the drawn blocks as their schematics, because it groups the noise by
   schematic instance, so their wiring is left out of it.
