@@ -33,10 +33,29 @@ Every pin is on the macro's edge, labelled on metal in the top cell. The table i
 LEF by tools/datasheet.py; positions are along the pin's side from the lower-left corner.
 
 <!-- pin table: typed out by tools/datasheet.py -->
+From the LEF that Magic writes from the drawn top (make lef).
+
+Outline 561.02 µm × 529.41 µm (0.297 mm²), origin at the lower-left corner.
+
+| Pin | Direction | Use | Side | Layer | Position (µm) | Width (µm) |
+|---|---|---|---|---|---|---|
+| phi1 | input | signal | west | met3 | 251.57 | 0.40 |
+| phi2 | input | signal | west | met3 | 314.82 | 0.40 |
+| vdd | inout | power | north | met4 | 20.00 | 4.00 |
+| vss | inout | ground | north | met4 | 28.00 | 4.00 |
+| vcm | output | analog | north | met4 | 52.38 | 0.40 |
+| in | input | analog | north | met4 | 368.22 | 0.40 |
+| out | output | analog | north | met4 | 478.30 | 0.40 |
+| iref | input | analog | south | met4 | 371.42 | 0.40 |
+| trim0 | input | signal | south | met4 | 373.42 | 0.40 |
+| trim1 | input | signal | south | met4 | 375.42 | 0.40 |
+| trim2 | input | signal | south | met4 | 377.42 | 0.40 |
+| trim3 | input | signal | south | met4 | 379.42 | 0.40 |
+| trim4 | input | signal | south | met4 | 381.42 | 0.40 |
 <!-- end of pin table -->
 
-The electrical figures under Results come from the whole-biquad benches on the drawn macro's own
-extraction, with every route between the blocks.
+The electrical figures under Results come from the clean-clone CI run of commit 79e3149, whose
+whole-biquad benches simulate the drawn macro's own extraction, with every route between the blocks.
 
 ## Block diagram
 
@@ -66,73 +85,73 @@ extraction, with every route between the blocks.
 ## Results
 
 The table is signoff's spec/table.md from the whole `signoff run signoff/godtsc.toml` that `.ci/run`
-made in a clean clone of commit 5220279 with an empty HOME, which ended SIGNOFF PASS. The last column,
-added here, says which netlist made each figure. "Five blocks extracted" means the whole biquad with
-tsc_int1, tsc_int2, tsc_sum, tsc_sh and tsc_dac as drawn, each extracted by signoff (capacitance
-only) with its parallel fingers merged into the finger-true form, and tsc_bias, tsc_clk and the top
-level as schematic (transistors with junction areas, and the top level's estimated wire loads).
-signoff labels such rows "on the schematic" because the configuration still lists schematic leaf
-cells. Every multi-finger kit device, in the cells and in the merged extractions, is written
-finger-true (one instance of the finger's width with m = mult = N). The noise bench takes the drawn
-blocks as their schematics, because it groups the noise by schematic instance. The model rows
-compare the real-number model, with block parameters measured at the same corner, against the
-transistor biquad. The ladder's own first and third integrators are schematics; its second and
-fourth are tsc_int2, and its output takes tsc_sum and tsc_sh, all drawn. The corners are tt (27 °C,
-1.8 V), ss_cold (ss, 0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with
-supply and temperature crossings for the drift row and ten mismatch samples at tt. The logic and
-flow benches run once, and signoff lists their figures at tt. The rows after the stretch rows are
-the project's own, in the order that starts the longest benches first.
+made in a clean clone of commit 79e3149 with an empty HOME, which ended SIGNOFF PASS. The last column,
+added here, says which netlist made each figure. "Drawn macro extracted" means the whole biquad as
+the drawn tsc_biquad, extracted by signoff (capacitance only) with its parallel fingers merged into
+the finger-true form, so every route between the blocks counts. The block benches (charge, dac,
+sum, stability) take each drawn block's own merged extraction. signoff labels rows "on the
+schematic" because the configuration still lists the blocks' leaf cells (tsc_gm, tsc_buf,
+tsc_dump) with their schematics. Every multi-finger kit device, in the cells and in the merged
+extractions, is written finger-true (one instance of the finger's width with m = mult = N). The
+noise bench takes the drawn blocks as their schematics, because it groups the noise by schematic
+instance. The model rows compare the real-number model, with block parameters measured at the same
+corner, against the transistor biquad. The ladder's own first and third integrators are
+schematics, and every other block of it is drawn. The corners are tt (27 °C, 1.8 V), ss_cold (ss,
+0 °C, 1.62 V, high R and C) and ff_hot (ff, 70 °C, 1.98 V, low R and C), with supply and
+temperature crossings for the drift row and ten mismatch samples at tt. The logic and flow benches
+run once, and signoff lists their figures at tt. The rows after the stretch rows are the project's
+own, in the order that starts the longest benches first.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | -0.4987 | % | ff_hot | -0.4987 | 0.4128 | met on the schematic | five blocks extracted |
-| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.653 | % | tt sample 4 | -0.653 | 0.6407 | met on the schematic | five blocks extracted |
-| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.5784 | % | ss_cold temp=70 vdd=1.62 | -1.5784 | 1.0056 | met on the schematic | five blocks extracted |
-| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.9768 |  | ss_cold | 1.9768 | 1.9883 | met on the schematic | five blocks extracted |
-| Centre gain after trim (transistors) | at least -1, at most 1 | -0.1903 | dB | ss_cold | -0.1903 | -0.0891 | met on the schematic | five blocks extracted |
-| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.2329 | dB | tt sample 5 | -0.2329 | 0.1681 | met on the schematic | five blocks extracted |
-| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.929 | dB | ff_hot | -62.808 | -56.929 | met on the schematic | five blocks extracted |
-| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 7.518 | uA | tt | 7.518 | 7.518 | met on the schematic | five blocks extracted |
-| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.67287 | % | ff_hot | -0.67287 | -0.35607 | met on the schematic | merged extraction of tsc_int1 against its schematic |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.446 | dB | tt | 17.446 | 17.446 | met on the schematic | five blocks extracted |
-| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.693 | dB | ss_cold | 13.693 | 17.446 | met on the schematic | five blocks extracted |
-| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.055 | deg | ff_hot | 65.055 | 66.363 | met on the schematic | five blocks extracted |
-| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.4562 | % | ff_hot | -1.4562 | -1.1008 | met on the schematic | model against five blocks extracted |
+| Centre frequency after trim at 27 C and 1.8 V, error from 1.000 kHz (transistors) | at least -1, at most 1 | 0.492 | % | tt | -0.4058 | 0.492 | met on the schematic | drawn macro extracted |
+| Centre frequency after trim, error from 1.000 kHz, on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | 0.4617 | % | tt sample 1 | -0.4322 | 0.4617 | met on the schematic | drawn macro extracted |
+| Centre frequency change from its trimmed value over supply and temperature, code held (transistors) | at least -5, at most 5 | -1.5784 | % | ss_cold temp=70 vdd=1.62 | -1.5784 | 1.0128 | met on the schematic | drawn macro extracted |
+| Q after trim, centre over -3 dB bandwidth (transistors) | at least 1.8, at most 2.2 | 1.976 |  | ss_cold | 1.976 | 1.9879 | met on the schematic | drawn macro extracted |
+| Centre gain after trim (transistors) | at least -1, at most 1 | -0.191 | dB | ss_cold | -0.191 | -0.0868 | met on the schematic | drawn macro extracted |
+| Centre gain after trim on 10 mismatch samples at typical (transistors) | at least -1, at most 1 | -0.2436 | dB | tt sample 8 | -0.2436 | -0.0007 | met on the schematic | drawn macro extracted |
+| THD of a 20 mV-peak tone at the centre, after trim, in dBc (transistors) | at most -40 | -56.977 | dB | ff_hot | -62.791 | -56.977 | met on the schematic | drawn macro extracted |
+| Supply current in operation, averaged over clock periods (transistors) | at most 12 | 7.5275 | uA | tt | 7.5275 | 7.5275 | met | drawn macro extracted |
+| Integrator charge per phase 1, extracted first integrator against its schematic (extracted) | at least -3, at most 3 | -0.67577 | % | ff_hot | -0.67577 | -0.36061 | met on the schematic | merged extraction of tsc_int1 against its schematic |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors, typical) | at least 6 | 17.454 | dB | tt | 17.454 | 17.454 | met | drawn macro extracted |
+| Whole biquad at its default code: gain at 1 kHz over the larger of the gains at 250 Hz and 4 kHz (transistors) | at least 6 | 13.713 | dB | ss_cold | 13.713 | 17.454 | met | drawn macro extracted |
+| Phase margin of the unity-feedback buffer with its real loads, hold switch open and closed (transistors) | at least 60 | 65.055 | deg | ff_hot | 65.055 | 66.363 | met on the schematic | tsc_int1, tsc_int2 and tsc_sh extracted |
+| Real-number model against the transistors on centre frequency, same corner and code (model) | at least -2, at most 2 | -1.4864 | % | ff_hot | -1.4864 | -1.1475 | met on the schematic | model against drawn macro extracted |
 | Self-checking bench of the phase generator around the real-number model: failed checks (model) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | Reset test of the phase generator in Icarus: outputs still unknown after reset (logic) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Phase generator through the kit's stock OpenROAD flow: violations after detailed routing (layout) | at most 0 | 0 |  | tt | 0 | 0 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the slow corner, 5% derate (layout) | at least 0 | 0.3637 | ns | tt | 0.3637 | 0.3637 | met | layout of the logic |
 | Worst setup and hold slack of the routed phase generator at the fast corner, 5% derate (layout) | at least 0 | 0.1279 | ns | tt | 0.1279 | 0.1279 | met | layout of the logic |
 | In-band output noise, estimated from .noise of the blocks and the sampled-data noise transfer; no transient noise run | at most 200 | 135.2 | uV | ff_hot | 110 | 135.2 | met on the schematic (stretch) | schematic, every block |
-| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 19.152 | % | ff_hot | -15.422 | 19.152 | missed on the schematic (stretch) | five blocks extracted |
-| Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0001 | ns | tt | 0.0001 | 0.0001 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.3143 | dB | tt | 0.3143 | 0.3143 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
-| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 2.7211 | % | tt | 2.7211 | 2.7211 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted, RTL |
-| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.673 | dB | ss_cold | 35.673 | 37.905 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 1.9598 | dB | ff_hot | -0.7819 | 1.9598 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | 0.6325 | % | ss_cold | -0.6211 | 0.6325 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.6011 | dB | ss_cold | -0.6011 | -0.276 | met on the schematic | ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (extracted tsc_dac) | at least 1.78 | 1.9524 |  | ff_hot | 1.9524 | 1.9525 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
-| imaster rises with every code step (extracted tsc_dac) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
-| Worst DNL of the trim DAC, each step of ln imaster against the ratio law's step with an end-point fit, which keeps fc after trim within half a step plus its budget (extracted tsc_dac) | at most 0.33 | 8.3166e-05 | LSB | ff_hot | 5.9102e-05 | 8.3166e-05 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
-| Largest step of imaster between adjacent codes, over the lower code; the ratio law gives 2.22% at both ends (extracted tsc_dac) | at most 2.3 | 2.2194 | % | ff_hot | 2.2193 | 2.2194 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
+| Centre frequency at the default code, before trim, error from 1.000 kHz (transistors) | at least -15, at most 15 | 19.251 | % | ff_hot | -15.349 | 19.251 | missed on the schematic (stretch) | drawn macro extracted |
+| Phase 1 that tsc_phase_gen gives the ladder at 6 and 10 master cycles, largest error from the cycles times 250 ns (transistors and RTL) | at most 1 | 0.0012 | ns | tt | 0.0012 | 0.0012 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted, RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim at 8 master cycles: gain at its centre, untrimmed (transistors and RTL) | at least -2, at most 3 | 0.3032 | dB | tt | 0.3032 | 0.3032 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted, RTL |
+| Fourth-order ladder with its phases from tsc_phase_gen in d_cosim: centre at 10 over 6 master cycles of phase 1, against the ideal ladder scaled by the same tau (transistors and RTL) | at least -3, at most 3 | 2.9028 | % | tt | 2.9028 | 2.9028 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted, RTL |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre over the larger of the gains at a quarter and at four times the centre (transistors) | at least 30 | 35.671 | dB | ss_cold | 35.671 | 37.905 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted |
+| Fourth-order ladder at the default code 15 and a 2 us phase 1: gain at its centre, untrimmed (transistors) | at least -2, at most 3 | 1.9531 | dB | ff_hot | -0.7865 | 1.9531 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted |
+| Fourth-order ladder: centre at a 2.5 us over a 1.5 us phase 1, against the ideal ladder scaled by the same tau (transistors) | at least -3, at most 3 | 0.658 | % | ss_cold | -0.6195 | 0.658 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted |
+| Fourth-order ladder at phase-1 widths of 1.5, 2 and 2.5 us: largest deviation of the fitted response from the ideal ladder centred on the same frequency, from half to twice the centre; a leak of 0.002 a period with a buffer gain of 0.995 gives -0.6 dB, one finger off in a tank about 1 dB (transistors) | at least -0.75, at most 0.75 | -0.6214 | dB | ss_cold | -0.6214 | -0.2645 | met on the schematic | the ladder's int1 and int3 schematic, every other block extracted |
+| imaster at code 31 over code 0; the corners need up to 1.78 to reach 1 kHz (extracted tsc_dac) | at least 1.78 | 1.9524 |  | ff_hot | 1.9524 | 1.9525 | met | extracted tsc_dac and tsc_bias |
+| imaster rises with every code step (extracted tsc_dac) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted tsc_dac and tsc_bias |
+| Worst DNL of the trim DAC, each step of ln imaster against the ratio law's step with an end-point fit, which keeps fc after trim within half a step plus its budget (extracted tsc_dac) | at most 0.33 | 8.3091e-05 | LSB | ff_hot | 5.911e-05 | 8.3091e-05 | met | extracted tsc_dac and tsc_bias |
+| Largest step of imaster between adjacent codes, over the lower code; the ratio law gives 2.22% at both ends (extracted tsc_dac) | at most 2.3 | 2.2194 | % | ff_hot | 2.2193 | 2.2194 | met | extracted tsc_dac and tsc_bias |
 | gm of a 4-finger tsc_gm over four times one finger; the cells are finger-true, so the ratio holds at every corner (schematic) | at least 0.998, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic | schematic (tsc_gm) |
 | Least on-conductance of the transmission gates over vcm +/- 150 mV, so 400 nA drops under 40 mV (schematic) | at least 10 | 16.925 | uS | ss_cold | 16.925 | 179.99 | met | schematic (switches) |
 | Share of an integrator's state lost a period through its open switches, a twentieth of the leak budget (schematic) | at most 0.0001 | 1.5643e-06 |  | ff_hot | 1.5074e-08 | 1.5643e-06 | met | schematic (switches) |
-| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.013137 | dB | ss_cold | -0.013137 | -0.0065589 | met on the schematic | five blocks extracted |
+| 1 kHz component taken by a 2 pF next stage that samples out in phase 2 and is reset in phase 1, against the held sample (transistors) | at least -0.1, at most 0.1 | -0.013115 | dB | ss_cold | -0.013115 | -0.0066985 | met | drawn macro extracted |
 | rms fc error of the production trim reading over 1000 synthesized readings, each 640 alternating 10 mV steps averaged, with noise drawn at the noise bench's ff_hot levels at each injection point and carried to the output by the per-period model (synthesized record) | at most 0.1 | 0.0877 | % | tt | 0.0877 | 0.0877 | met | synthesized record, no circuit |
-| fc at code 0 under 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.3238 | % | ff_hot | 3.3238 | 30.809 | met on the schematic | five blocks extracted |
-| fc at code 31 over 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.8804 | % | ss_cold | 3.8804 | 47.395 | met on the schematic | five blocks extracted |
-| Lowest vcm over every trim code, where the input pairs keep their tails (extracted tsc_dac, schematic tsc_bias) | at least 0.9 | 0.92684 | V | ff_hot temp=70 vdd=1.62 | 0.92684 | 0.98051 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
-| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (extracted tsc_dac, schematic tsc_bias) | at most 1 | 0.98051 | V | ss_cold temp=0 vdd=1.98 | 0.92684 | 0.98051 | met on the schematic | extracted tsc_dac, schematic tsc_bias |
-| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (extracted tsc_sum and tsc_sh) | at most 0.5 | 0.42956 | us | ss_cold | 0.37856 | 0.42956 | met on the schematic | extracted tsc_sum and tsc_sh, schematic tsc_bias |
-| fc step between the two codes that bracket 1 kHz at 27 C and 1.8 V, so half a step stays within 0.75% (transistors) | at most 1.5 | 1.4379 | % | ff_hot | 1.2883 | 1.4379 | met on the schematic | five blocks extracted |
-| fc step between the two codes that bracket 1 kHz, on 10 mismatch samples at typical (transistors) | at most 1.5 | 1.4167 | % | tt sample 1 | 1.2205 | 1.4167 | met on the schematic | five blocks extracted |
-| Supply current at the trimmed code and the corner's supply and temperature, averaged over six clock periods (transistors) | at most 12 | 8.6111 | uA | ss_cold | 6.9027 | 8.6111 | met on the schematic | five blocks extracted |
-| Supply current at code 31, 70 C and 1.98 V, where every tail carries its largest current (transistors) | at most 12 | 11.668 | uA | ff_hot temp=70 vdd=1.98 | 11.654 | 11.668 | met on the schematic | five blocks extracted |
-| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -0.9555 | % | ff_hot | -0.9555 | -0.3453 | met on the schematic | model against five blocks extracted |
-| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.0767 | dB | ff_hot | -0.0767 | 0.0549 | met on the schematic | model against five blocks extracted |
-| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (extracted tsc_int1 and tsc_int2) | at least 1.455, at most 1.545 | 1.5052 |  | ff_hot | 1.4985 | 1.5052 | met on the schematic | block benches, tsc_int1 and tsc_int2 extracted |
+| fc at code 0 under 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.2317 | % | ff_hot | 3.2317 | 30.735 | met on the schematic | drawn macro extracted |
+| fc at code 31 over 1 kHz at 27 C and 1.8 V, more than twice the 0.76% sigma of the untrimmed centre over ten samples at ff_hot with the drawn core (make corner-mismatch-drawn) (transistors) | at least 2.2 | 3.9474 | % | ss_cold | 3.9474 | 47.486 | met on the schematic | drawn macro extracted |
+| Lowest vcm over every trim code, where the input pairs keep their tails (extracted tsc_dac, schematic tsc_bias) | at least 0.9 | 0.92684 | V | ff_hot temp=70 vdd=1.62 | 0.92684 | 0.98051 | met | extracted tsc_dac and tsc_bias |
+| Highest vcm over every trim code, where the mirror-side input device keeps its drain voltage (extracted tsc_dac, schematic tsc_bias) | at most 1 | 0.98051 | V | ss_cold temp=0 vdd=1.98 | 0.92684 | 0.98051 | met | extracted tsc_dac and tsc_bias |
+| Time constant of the summing node, a quarter of phase 1; the lag moves the held output's numerator only (extracted tsc_sum and tsc_sh) | at most 0.5 | 0.42909 | us | ss_cold | 0.3782 | 0.42909 | met | extracted tsc_sum, tsc_sh and tsc_bias |
+| fc step between the two codes that bracket 1 kHz at 27 C and 1.8 V, so half a step stays within 0.75% (transistors) | at most 1.5 | 1.4375 | % | ff_hot | 1.283 | 1.4375 | met on the schematic | drawn macro extracted |
+| fc step between the two codes that bracket 1 kHz, on 10 mismatch samples at typical (transistors) | at most 1.5 | 1.415 | % | tt sample 10 | 1.2975 | 1.415 | met on the schematic | drawn macro extracted |
+| Supply current at the trimmed code and the corner's supply and temperature, averaged over six clock periods (transistors) | at most 12 | 8.6197 | uA | ss_cold | 6.9131 | 8.6197 | met on the schematic | drawn macro extracted |
+| Supply current at code 31, 70 C and 1.98 V, where every tail carries its largest current (transistors) | at most 12 | 11.678 | uA | ff_hot temp=70 vdd=1.98 | 11.664 | 11.678 | met | drawn macro extracted |
+| Real-number model against the transistors on Q, same corner and code (model) | at least -2, at most 2 | -1.1208 | % | ff_hot | -1.1208 | -0.3914 | met on the schematic | model against drawn macro extracted |
+| Real-number model against the transistors on the centre gain, same corner and code (model) | at least -0.5, at most 0.5 | -0.0873 | dB | ff_hot | -0.0873 | 0.0544 | met on the schematic | model against drawn macro extracted |
+| k21 over k11 of the model, from the integrator block benches, 6 fingers over 4 within 3% (extracted tsc_int1 and tsc_int2) | at least 1.455, at most 1.545 | 1.5042 |  | ff_hot | 1.4975 | 1.5042 | met on the schematic | block benches, tsc_int1 and tsc_int2 extracted |
 
 ![Trimmed response at the three corners](doc/response.png)
 
@@ -142,28 +161,27 @@ reference. The datasheet (doc/datasheet.md) carries the same rows with their con
 found at each corner and sample, the output offsets, and the other curves, all from this run.
 
 In that run trim found code 15 at tt, 28 at ss_cold and 2 at ff_hot, and the fc step between the
-two codes that bracket 1 kHz was 1.29% to 1.44% at the corners and 1.22% to 1.42% on the ten
-samples, so half a step stays under 0.75%. The range bench reads fc at code 0 3.32% under 1 kHz at
-ff_hot (966.8 Hz) and fc at code 31 3.88% over it at ss_cold (1038.8 Hz), against at least 2.2%. The
-untrimmed sigma of the centre was 0.57% at ss_cold and 0.83% at ff_hot over ten samples each on the
-five drawn blocks (`make corner-mismatch-drawn`, below), so both margins are more than twice it.
-The supply current is 7.52 µA at tt and code 15, 8.61 µA at ss_cold's trimmed code 28 at 0 °C and 1.62 V, and 11.67 µA at
-code 31 at ff_hot, 70 °C and 1.98 V, the largest the macro draws. The model reads the centre 1.1% to
-1.5% under the transistors at every corner, against ±2% (doc/notes/model-fc-agreement.md). The
-untrimmed spread, a stretch row, is missed at both end corners (doc/notes/untrimmed-spread.md).
+two codes that bracket 1 kHz was 1.28% to 1.44% at the corners and 1.30% to 1.42% on the ten
+samples, so half a step stays under 0.75%. The range bench reads fc at code 0 3.23% under 1 kHz at
+ff_hot (967.7 Hz) and fc at code 31 3.95% over it at ss_cold (1039.5 Hz), against at least 2.2%. The
+untrimmed sigma of the centre was 0.57% at ss_cold and 0.83% at ff_hot over ten samples each with
+five blocks drawn (`make corner-mismatch-drawn`, commit 5220279, below), so both margins are more
+than twice it. The supply current is 7.53 µA at tt and code 15, 8.62 µA at ss_cold's trimmed code
+28 at 0 °C and 1.62 V, and 11.68 µA at code 31 at ff_hot, 70 °C and 1.98 V, the largest the macro
+draws. The model reads the centre 1.1% to 1.5% under the transistors at every corner, against ±2%
+(doc/notes/model-fc-agreement.md). The untrimmed spread, a stretch row, is missed at both end
+corners (doc/notes/untrimmed-spread.md).
 
-Drawing the last four blocks moved a few figures. The summing node's time constant missed its 0.5 µs
-row at ss_cold (0.53 µs) once tsc_sum and tsc_sh were drawn, so the stage is now twice its planned
-size (doc/notes/summing-node-drawn.md) and reads 0.43 µs. That stage's second input finger put
-0.21 pF more on u1 than on u2, so tsc_int1's Cint units were cut to match, which keeps k21/k11 at
-1.50 and moved fc up about 1%, from the fast end's margin to the slow end's (3.72% and 3.28% before).
-The supply current at code 31 rose from 11.31 µA to 11.67 µA, 0.33 µA under its 12 µA row. The
-ladder's shape against the ideal ladder moved from -0.37 dB to -0.60 dB at ss_cold. The all-schematic ladder reads
-the same at tt (-0.58 dB against -0.57 dB drawn, `signoff sim signoff/godtsc.toml ladder --corner tt
---schematic` on the circuits of commit 8693e24), so the move comes from the circuit change, not the
-drawing. Its d_cosim tuning row reads 2.72% against ±3%, where the pulse-source ladder reads 0.32%:
-the d_cosim record is 50 periods against 88, and its fit at 6 cycles reads the centre 1.9% under the
-pulse-source run's.
+Drawing tsc_bias, tsc_clk and the macro's routes moved few figures: against the run with five
+blocks drawn and the top level's estimated wire loads (commit 5220279), fc after trim rose by 0.07%
+to 0.09% at the corners, the code-0 margin at ff_hot from 3.32% to 3.23%, the supply current at
+code 31 from 11.67 to 11.68 µA, and the summing node's time constant from 0.430 to 0.429 µs. The
+clock buffers did need a change: into the drawn clock routes the complement trailed its phase by
+1.84 ns at ss_cold against a 1 ns row, and the routes and the buffers' last pfet were reworked
+(doc/notes/clock-route-skew.md). The ladder, whose bias, DAC and clock are now drawn, reads its
+d_cosim tuning row at 2.90% against ±3% (2.72% before), where the pulse-source ladder reads 0.66%:
+the d_cosim record is 50 periods against 88, and its fit at 6 cycles reads the centre about 2% under
+the pulse-source run's. Its shape against the ideal ladder reads -0.62 dB at ss_cold against ±0.75 dB.
 
 ### Drawn blocks
 
@@ -366,7 +384,7 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | Bench | Kind | What it measures |
 |---|---|---|
 | function | deck | three 10 mV tones at 250 Hz, 1 kHz and 4 kHz together at code 15, 100 periods to settle, 200 held samples |
-| current | deck | supply current averaged over five periods, at code 15 and at code 31 |
+| current | deck | supply current averaged over five periods, at code 15 and at code 31 (also the row of signoff/tsc_biquad.toml) |
 | stability | deck | loop gain of every buffer with its real loads, switch open and closed, and of both dump loops opened inside tsc_dump |
 | range | command | fc at codes 0 and 31 at 27 °C and 1.8 V |
 | noise | command | .noise of the blocks, folded as sampled data and carried to the output, 500 Hz to 2 kHz (an estimate; the drawn blocks taken as their schematics) |
@@ -384,6 +402,8 @@ benches/sources.sp holds these sources, and benches/fixture.sp adds the signal s
 | flow | command | the phase generator through the stock OpenROAD flow, timed at the slow and fast libraries; no corner |
 | gm_dc | deck | a finger's gm, gm/gds and headroom, and the gm of 4 fingers over four times one (row finger_scaling) |
 | sh | deck | the sample-and-hold alone: the lag of the sample behind a phase-1 ramp, the held error on a settled sum, the held output under a 2 pF next stage and the output buffer's time constant (rows in signoff/tsc_sh.toml) |
+| clk | deck | tsc_clk alone into the switches of tsc_int1, tsc_int2 and tsc_sh (their schematics, biased as in the biquad) and the macro's extracted clock routes, couplings between the phases included: non-overlap, edge times and the skew of each phase against its complement (rows in signoff/tsc_clk.toml) |
+| bias_block | deck | tsc_bias alone with imaster at the currents of codes 0 and 31: vcm over supply and temperature, and a tsc_gm finger's tail current per µA of imaster (rows in signoff/tsc_bias.toml) |
 | bias, int2, model_mismatch | deck | block figures while designing, at the crossings and for the model's mismatch draws (no row uses them, so signoff does not run them) |
 
 `make test` first runs the pytest cases of godtsc. They check the fit on sequences synthesized from
@@ -411,14 +431,15 @@ Both faults of tsc_int2 are slips made alike in the schematic and the layout, so
 matches and only the rows see them; their build step re-extracts tsc_int2 and the macro in the copy.
 
 The gm_c fault moves the model. In the run named under Results, the model bench of the patched
-copy read k21 at 0.2206 against 0.2648 (−16.7%) at tt, k21/k11 at 1.249 to 1.254 over the three
-corners against 1.498 to 1.505, and the model's fc at code 15 at 906.6 Hz against 990.9 Hz (−8.5%)
-at tt. The transistors moved with it (918.7 Hz against 1004.1 Hz), so the agreement row still holds,
+copy read k21 at 0.2206 against 0.2647 (−16.7%) at tt, k21/k11 at 1.248 to 1.254 over the three
+corners against 1.498 to 1.504, and the model's fc at code 15 at 906.8 Hz against 991.2 Hz (−8.5%)
+at tt. The transistors moved with it (919.4 Hz against 1004.9 Hz), so the agreement row still holds,
 and the row on k21/k11 catches it. In the same patched runs the transistors' Q at code 15 read
 1.670 at tt, 1.575 at ss_cold and 1.797 at ff_hot, so the locked Q row (1.8 to 2.2) would catch the
 slip at every corner as well. The fault run judges only the row that it names.
 
-The whole-biquad benches take each drawn block from tools/merge_fingers.py (`make extracted`), which
+The whole-biquad benches take the drawn macro, and the block benches each drawn block, from
+tools/merge_fingers.py (`make extracted`), which
 merges each set of parallel fingers of signoff's extraction into one finger-true instance (the
 finger's width, m = mult = N, one finger's share of the junctions on each terminal), as the
 schematic writes them, and drops the shorted dummies. Every wiring capacitor is kept, and signoff
@@ -431,7 +452,11 @@ extracted transistors, so the merge is what keeps the whole biquad affordable. `
 rusage of one 73-period step run at code 15. With tsc_int1 alone drawn (commit 154f02f) it took
 28.4 s, t_p = 0.389 s; with all five drawn (the circuits of commit 8693e24) 31.6 s, t_p = 0.433 s,
 11% more, for the wiring capacitors and the twice-sized summing stage. Both runs were made one after
-the other on an otherwise idle machine. The merged netlist used to write each set as one device of
+the other on an otherwise idle machine. On the drawn macro's extraction (commit 79e3149, run on an
+idle machine right after its CI run) the step took 25.2 s, t_p = 0.345 s. That is less than the run
+with five blocks drawn, although the macro adds tsc_bias, tsc_clk and every route, so it reads the
+machine's speed as much as the netlist: the same benches have read up to 30% apart between runs
+here. The merged netlist used to write each set as one device of
 the total width, which the kit's corners read about 0.6% closer together than the fingers (2.51%
 and 2.61% range margins against 1.92% and 2.08% finger by finger, commit 812a460). The finger-true
 form reads the same corner shift as the drawn fingers, and the finger bench (`make fingers`,
@@ -440,30 +465,24 @@ doc/notes/finger-true-netlists.md) holds it within 0.2% of separate fingers in c
 schematic, and each drawn block's own configuration judges its finger-by-finger extraction.
 
 The CI run named under Results (`.ci/run` in a clean clone with an empty HOME, which installs its
-packages, builds and extracts the five layouts, runs pytest, the six signoff configurations and
-their nine faults) took 29.8 minutes of wall time and 128.3 minutes of processor time on 8 cores,
-against the specification's 30-minute aim and the project's budget of 150 processor-minutes. The
-five block configurations took about 3 minutes together, and godtsc's spec rows 1,112 s and its
-faults 475 s. The longest single bench, the ladder with tsc_phase_gen in d_cosim at 6 and 10 cycles
-(about 11 processor-minutes at tt, two runs one after the other), sets the wall time of the spec
-rows: signoff starts the benches in the order of their first rows, locked rows first, so it can only
-start once the locked rows' benches have all been started, 481 s in, and it ended the spec rows at
-1,106 s. The ladder's d_cosim rows therefore lead the project's rows. The trim bench's 25 runs (three
-corners, four supply and temperature crossings at each, and ten samples) are the largest share of
-processor time. The first clean-clone run with all five blocks drawn (commit 8693e24), with those
-rows still at the end, took 34.6 minutes and 134.2 processor-minutes, its d_cosim bench starting
-601 s in. Running the five block configurations beside godtsc's (commit 42324f3) took 32.0 minutes
-but 147.3 processor-minutes, too near the budget, so they run one after another. Before the four
-blocks were drawn, commit 0fceabf took 27.5 minutes and 112 processor-minutes on the same machine,
-and the same work reads about 10% apart between runs here. A second clean-clone run on the same
-circuits and configurations (commit 718c235, which adds documents and two record tools) ended SIGNOFF
-PASS on all six configurations with the same spec table, but took 36.4 minutes and 151.4
-processor-minutes, over the budget: the same benches took up to 30% more processor time in it (the
-model bench at tt 152 s against 117 s), so this machine's speed moved between the two runs. The
-budget therefore has no margin left on a slow run, and the next drawn blocks need a lever first:
-the d_cosim ladder runs (11 processor-minutes at tt) and the trim bench's crossings are the largest
-single shares. On a 2-core machine 128 to 151 processor-minutes need at least 64 to 76 minutes of
-wall time, inside CI's 120-minute limit.
+packages, builds the seven blocks and the macro, extracts them, writes the LEF, runs pytest, the nine
+signoff configurations and their ten faults) took 30.6 minutes of wall time and 123.2 minutes of
+processor time on 8 cores, against the specification's 30-minute aim and the project's budget of
+150 processor-minutes. godtsc's spec rows took 1,120 s and its faults 462 s, and the setup, the
+layouts, pytest and the eight block and macro configurations the other 4 minutes. The first clean-clone run of the drawn macro
+(commit 05a65d9, whose model bench still looked for the schematic top level's wire loads and failed)
+took 31.6 minutes and 117.7 processor-minutes. The longest single bench, the ladder with
+tsc_phase_gen in d_cosim at 6 and 10 cycles (about 11 processor-minutes at tt, two runs one after
+the other), sets the wall time of the spec rows: signoff starts the benches in the order of their
+first rows, locked rows first, so the ladder's d_cosim rows lead the project's rows. With five
+blocks drawn the same work took 128.3 to 151.4 processor-minutes (commits 5220279 and 718c235, the
+machine's speed moving by up to 30% between them). Drawing the macro added three configurations and
+a larger netlist; what paid for them is the step record of the trim, range and thd benches, which
+now holds 40 held samples after the step instead of 64. Over the 92 step records of the run of
+commit 718c235, 40 samples read fc within 0.013% of 64, Q within 0.003 and the centre gain within
+0.007 dB, and the 25 trim runs (three corners, four supply and temperature crossings at each, and
+ten samples), the largest share of processor time, are a third shorter. On a 2-core machine 123
+processor-minutes need at least 62 minutes of wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the

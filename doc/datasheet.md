@@ -27,6 +27,25 @@ layer up to met4 under obstructions except the pins.
 ![tsc_biquad as drawn](tsc_biquad_layout.png)
 
 <!-- pin table: typed out by tools/datasheet.py -->
+From the LEF that Magic writes from the drawn top (make lef).
+
+Outline 561.02 µm × 529.41 µm (0.297 mm²), origin at the lower-left corner.
+
+| Pin | Direction | Use | Side | Layer | Position (µm) | Width (µm) |
+|---|---|---|---|---|---|---|
+| phi1 | input | signal | west | met3 | 251.57 | 0.40 |
+| phi2 | input | signal | west | met3 | 314.82 | 0.40 |
+| vdd | inout | power | north | met4 | 20.00 | 4.00 |
+| vss | inout | ground | north | met4 | 28.00 | 4.00 |
+| vcm | output | analog | north | met4 | 52.38 | 0.40 |
+| in | input | analog | north | met4 | 368.22 | 0.40 |
+| out | output | analog | north | met4 | 478.30 | 0.40 |
+| iref | input | analog | south | met4 | 371.42 | 0.40 |
+| trim0 | input | signal | south | met4 | 373.42 | 0.40 |
+| trim1 | input | signal | south | met4 | 375.42 | 0.40 |
+| trim2 | input | signal | south | met4 | 377.42 | 0.40 |
+| trim3 | input | signal | south | met4 | 379.42 | 0.40 |
+| trim4 | input | signal | south | met4 | 381.42 | 0.40 |
 <!-- end of pin table -->
 
 The electrical characteristics below are simulated on the drawn macro's extraction, with every
@@ -97,38 +116,38 @@ count. The block benches take each drawn block's own extraction. Min and max are
 corner and sample of the row, and typ is the tt figure.
 
 <!-- electrical table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 5220279.
+From the clean-clone CI run of commit 79e3149.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.4987 | 0.4128 | 0.4128 | % | transistors, five blocks extracted |
-| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.653 |  | 0.6407 | % | transistors, five blocks extracted |
-| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.578 |  | 1.006 | % | transistors, five blocks extracted |
-| Centre frequency before trim, error from 1 kHz | code 15, 27 °C, 1.8 V | -15.42 | 0.4128 | 19.15 | % | transistors, five blocks extracted |
-| Q | after trim | 1.977 | 1.987 | 1.988 |  | transistors, five blocks extracted |
-| Centre gain | after trim | -0.1903 | -0.106 | -0.0891 | dB | transistors, five blocks extracted |
-| Centre gain | after trim, tt, 10 mismatch samples | -0.2329 |  | 0.1681 | dB | transistors, five blocks extracted |
-| THD | 20 mV peak at 1 kHz, after trim | -62.81 | -59.32 | -56.93 | dB | transistors, five blocks extracted |
-| Supply current | tt, code 15, clock running | 7.518 | 7.518 | 7.518 | uA | transistors, five blocks extracted |
-| Supply current | trimmed code, at the corner's supply and temperature | 6.903 | 7.518 | 8.611 | uA | transistors, five blocks extracted |
-| Supply current | code 31, 70 °C, 1.98 V | 11.65 |  | 11.67 | uA | transistors, five blocks extracted |
-| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 15, three 10 mV tones | 13.69 | 17.45 | 17.45 | dB | transistors, five blocks extracted |
-| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.05 | 65.76 | 66.36 | deg | transistors, five blocks extracted |
+| Centre frequency after trim, error from 1 kHz | 27 °C, 1.8 V, code from the trim search | -0.4058 | 0.492 | 0.492 | % | transistors, drawn macro extracted |
+| Centre frequency after trim, error from 1 kHz | tt, 10 mismatch samples | -0.4322 |  | 0.4617 | % | transistors, drawn macro extracted |
+| Centre frequency drift from its trimmed value | code held, 0 to 70 °C, 1.62 to 1.98 V | -1.578 |  | 1.013 | % | transistors, drawn macro extracted |
+| Centre frequency before trim, error from 1 kHz | code 15, 27 °C, 1.8 V | -15.35 | 0.492 | 19.25 | % | transistors, drawn macro extracted |
+| Q | after trim | 1.976 | 1.987 | 1.988 |  | transistors, drawn macro extracted |
+| Centre gain | after trim | -0.191 | -0.1034 | -0.0868 | dB | transistors, drawn macro extracted |
+| Centre gain | after trim, tt, 10 mismatch samples | -0.2436 |  | -0.0007 | dB | transistors, drawn macro extracted |
+| THD | 20 mV peak at 1 kHz, after trim | -62.79 | -59.22 | -56.98 | dB | transistors, drawn macro extracted |
+| Supply current | tt, code 15, clock running | 7.528 | 7.528 | 7.528 | uA | transistors, drawn macro extracted |
+| Supply current | trimmed code, at the corner's supply and temperature | 6.913 | 7.527 | 8.62 | uA | transistors, drawn macro extracted |
+| Supply current | code 31, 70 °C, 1.98 V | 11.66 |  | 11.68 | uA | transistors, drawn macro extracted |
+| Selectivity, gain at 1 kHz over the larger at 250 Hz and 4 kHz | code 15, three 10 mV tones | 13.71 | 17.45 | 17.45 | dB | transistors, drawn macro extracted |
+| Phase margin of the buffers and dump loops | real loads, hold switch open and closed | 65.05 | 65.76 | 66.36 | deg | transistors, tsc_int1, tsc_int2 and tsc_sh extracted |
 | Output noise, 500 Hz to 2 kHz | .noise estimate, code 15 | 110 | 120.8 | 135.2 | uV | transistors, schematic (estimate) |
-| Integrator charge per phase 1, extracted against schematic | every corner | -0.6729 | -0.4586 | -0.3561 | % | merged extraction of tsc_int1 against its schematic |
-| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, extracted tsc_dac, schematic tsc_bias |
-| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, extracted tsc_dac, schematic tsc_bias |
-| imaster at code 31 over code 0 | every corner | 1.952 | 1.952 | 1.952 |  | transistors, extracted tsc_dac, schematic tsc_bias |
-| Trim DAC DNL | every corner | 5.91e-05 | 6.732e-05 | 8.317e-05 | LSB | transistors, extracted tsc_dac, schematic tsc_bias |
-| Largest step of imaster between adjacent codes | every corner | 2.219 | 2.219 | 2.219 | % | transistors, extracted tsc_dac, schematic tsc_bias |
-| fc step between the two codes about 1 kHz | 27 °C, 1.8 V | 1.288 | 1.337 | 1.438 | % | transistors, five blocks extracted |
-| fc step between the two codes about 1 kHz | tt, 10 mismatch samples | 1.22 |  | 1.417 | % | transistors, five blocks extracted |
-| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 3.324 | 18.21 | 30.81 | % | transistors, five blocks extracted |
-| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 3.88 | 23.81 | 47.4 | % | transistors, five blocks extracted |
-| Loss into a sampling 2 pF next stage | 1 kHz | -0.01314 | -0.01015 | -0.006559 | dB | transistors, five blocks extracted |
-| Model against transistors, centre frequency | code 15 | -1.456 | -1.317 | -1.101 | % | model against transistors, five blocks extracted |
-| Model against transistors, Q | code 15 | -0.9555 | -0.5912 | -0.3453 | % | model against transistors, five blocks extracted |
-| Model against transistors, centre gain | code 15 | -0.0767 | -0.0064 | 0.0549 | dB | model against transistors, five blocks extracted |
+| Integrator charge per phase 1, extracted against schematic | every corner | -0.6758 | -0.4431 | -0.3606 | % | merged extraction of tsc_int1 against its schematic |
+| vcm, lowest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, tsc_dac and tsc_bias extracted |
+| vcm, highest over every code | 0 to 70 °C, 1.62 to 1.98 V | 0.9268 |  | 0.9805 | V | transistors, tsc_dac and tsc_bias extracted |
+| imaster at code 31 over code 0 | every corner | 1.952 | 1.952 | 1.952 |  | transistors, tsc_dac and tsc_bias extracted |
+| Trim DAC DNL | every corner | 5.911e-05 | 6.745e-05 | 8.309e-05 | LSB | transistors, tsc_dac and tsc_bias extracted |
+| Largest step of imaster between adjacent codes | every corner | 2.219 | 2.219 | 2.219 | % | transistors, tsc_dac and tsc_bias extracted |
+| fc step between the two codes about 1 kHz | 27 °C, 1.8 V | 1.283 | 1.339 | 1.438 | % | transistors, drawn macro extracted |
+| fc step between the two codes about 1 kHz | tt, 10 mismatch samples | 1.298 |  | 1.415 | % | transistors, drawn macro extracted |
+| fc at code 0 under 1 kHz | 27 °C, 1.8 V | 3.232 | 18.13 | 30.73 | % | transistors, drawn macro extracted |
+| fc at code 31 over 1 kHz | 27 °C, 1.8 V | 3.947 | 23.89 | 47.49 | % | transistors, drawn macro extracted |
+| Loss into a sampling 2 pF next stage | 1 kHz | -0.01311 | -0.01021 | -0.006698 | dB | transistors, drawn macro extracted |
+| Model against transistors, centre frequency | code 15 | -1.486 | -1.365 | -1.147 | % | model against transistors, drawn macro extracted |
+| Model against transistors, Q | code 15 | -1.121 | -0.6388 | -0.3914 | % | model against transistors, drawn macro extracted |
+| Model against transistors, centre gain | code 15 | -0.0873 | -0.0042 | 0.0544 | dB | model against transistors, drawn macro extracted |
 <!-- end of electrical table -->
 
 ## Trim
@@ -178,23 +197,23 @@ what 640 would. The first two figures are at 27 °C and 1.8 V, and the last is a
 supply and temperature (0 °C and 1.62 V at ss_cold, 70 °C and 1.98 V at ff_hot) with the code held.
 
 <!-- trim table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 5220279.
+From the clean-clone CI run of commit 79e3149.
 
 | Corner | Code found | fc at code 15 (Hz) | fc error after trim (%) | fc with the code held at the corner (Hz) |
 |---|---|---|---|---|
-| tt | 15 | 1004.1 | +0.41 | 1004.1 |
-| ss_cold | 28 | 845.8 | -0.04 | 1002.3 |
-| ff_hot | 2 | 1191.5 | -0.50 | 998.4 |
-| tt sample 1 | 16 | 992.3 | +0.64 | 1006.4 |
-| tt sample 2 | 14 | 1008.7 | -0.46 | 995.4 |
-| tt sample 3 | 15 | 1002.7 | +0.27 | 1002.7 |
-| tt sample 4 | 15 | 993.5 | -0.65 | 993.5 |
-| tt sample 5 | 15 | 997.2 | -0.28 | 997.2 |
-| tt sample 6 | 14 | 1014.2 | +0.08 | 1000.8 |
-| tt sample 7 | 15 | 1001.2 | +0.12 | 1001.2 |
-| tt sample 8 | 15 | 994.8 | -0.52 | 994.8 |
-| tt sample 9 | 15 | 1003.5 | +0.35 | 1003.5 |
-| tt sample 10 | 15 | 1001.0 | +0.10 | 1001.0 |
+| tt | 15 | 1004.9 | +0.49 | 1004.9 |
+| ss_cold | 28 | 846.5 | +0.03 | 1003.1 |
+| ff_hot | 2 | 1192.5 | -0.41 | 999.3 |
+| tt sample 1 | 15 | 1004.6 | +0.46 | 1004.6 |
+| tt sample 2 | 15 | 995.7 | -0.43 | 995.7 |
+| tt sample 3 | 14 | 1013.6 | +0.02 | 1000.2 |
+| tt sample 4 | 14 | 1011.3 | -0.22 | 997.8 |
+| tt sample 5 | 15 | 999.8 | -0.02 | 999.8 |
+| tt sample 6 | 15 | 1002.9 | +0.29 | 1002.9 |
+| tt sample 7 | 14 | 1009.1 | -0.41 | 995.9 |
+| tt sample 8 | 14 | 1010.4 | -0.29 | 997.1 |
+| tt sample 9 | 15 | 1003.8 | +0.38 | 1003.8 |
+| tt sample 10 | 15 | 1000.0 | -0.00 | 1000.0 |
 <!-- end of trim table -->
 
 ## Input range, offsets and noise
@@ -207,14 +226,14 @@ The output offset is not trimmed. It is the settled offset that the step fit fin
 output, less vcm, at the default code 15, 27 °C and 1.8 V.
 
 <!-- offset table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 5220279.
+From the clean-clone CI run of commit 79e3149.
 
 | Where | Output offset (mV) |
 |---|---|
-| tt | -0.08 |
-| ss_cold | -0.41 |
-| ff_hot | +0.24 |
-| tt, 10 mismatch samples | mean -0.97, sigma 4.72, from -10.90 to +6.15 |
+| tt | -0.03 |
+| ss_cold | -0.35 |
+| ff_hot | +0.29 |
+| tt, 10 mismatch samples | mean -0.38, sigma 2.18, from -3.61 to +2.92 |
 <!-- end of offset table -->
 
 The in-band output noise from 500 Hz to 2 kHz is an estimate from .noise of the blocks, folded as
@@ -230,7 +249,7 @@ model.
 ![Trimmed response at the three corners](response.png)
 
 The trimmed response at tt, ss_cold and ff_hot, from the H(z) fitted to the trim bench's held
-step record at the code found (transistors, five blocks extracted), against the reference H(z).
+step record at the code found (transistors, drawn macro extracted), against the reference H(z).
 
 ![fc against code](fc_code.png)
 
@@ -296,7 +315,7 @@ Since the centre is proportional to τ, the width gives a coarse tuning of 12.5%
 default, on top of the 5-bit trim.
 
 <!-- logic table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 5220279.
+From the clean-clone CI run of commit 79e3149.
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
@@ -323,17 +342,17 @@ input that keeps every state within ±150 mV of vcm is about 87 mV peak at the d
 ff_hot with 8 cycles and 36 mV at ff_hot with 10 cycles (per-period model, not a transistor run).
 
 <!-- ladder table: typed out by tools/datasheet.py -->
-From the clean-clone CI run of commit 5220279.
+From the clean-clone CI run of commit 79e3149.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 15 | 35.67 | 36.72 | 37.9 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Gain at the centre | 2 µs phase 1, code 15 | -0.7819 | 0.4733 | 1.96 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.6211 | 0.3169 | 0.6325 | % | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.6011 | -0.5705 | -0.276 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.3143 | 0.3143 | 0.3143 | dB | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 2.721 | 2.721 | 2.721 | % | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
-| Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0001 | 0.0001 | 0.0001 | ns | transistors, ladder integrators schematic, tsc_int2, tsc_sum, tsc_sh and tsc_dac extracted |
+| Selectivity, centre gain over the larger at a quarter and four times the centre | 2 µs phase 1, code 15 | 35.67 | 36.72 | 37.91 | dB | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Gain at the centre | 2 µs phase 1, code 15 | -0.7865 | 0.4723 | 1.953 | dB | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | pulse-source phases | -0.6195 | 0.3102 | 0.658 | % | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Largest deviation from the ideal ladder, half to twice the centre | 1.5, 2 and 2.5 µs phase 1 | -0.6214 | -0.5611 | -0.2645 | dB | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Gain at the centre | phases from tsc_phase_gen in d_cosim, 2 µs, tt | 0.3032 | 0.3032 | 0.3032 | dB | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Centre at 2.5 µs over 1.5 µs, error against the ideal ladder | phases from tsc_phase_gen in d_cosim, tt | 2.903 | 2.903 | 2.903 | % | transistors, the ladder's int1 and int3 schematic, every other block extracted |
+| Phase-1 width from tsc_phase_gen, error from the master cycles | 6 and 10 cycles, tt | 0.0012 | 0.0012 | 0.0012 | ns | transistors, the ladder's int1 and int3 schematic, every other block extracted |
 <!-- end of ladder table -->
 
 ## Not verified
