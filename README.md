@@ -469,10 +469,13 @@ packages, builds the seven blocks and the macro, extracts them, writes the LEF, 
 signoff configurations and their ten faults) took 30.6 minutes of wall time and 123.2 minutes of
 processor time on 8 cores, against the specification's 30-minute aim and the project's budget of
 150 processor-minutes. godtsc's spec rows took 1,120 s and its faults 462 s, and the setup, the
-layouts, pytest and the eight block and macro configurations the other 4 minutes. The first clean-clone run of the drawn macro
-(commit 05a65d9, whose model bench still looked for the schematic top level's wire loads and failed)
-took 31.6 minutes and 117.7 processor-minutes. The longest single bench, the ladder with
-tsc_phase_gen in d_cosim at 6 and 10 cycles (about 11 processor-minutes at tt, two runs one after
+layouts, pytest and the eight block and macro configurations the other 4 minutes. The first
+clean-clone run of the drawn macro (commit 05a65d9, whose model bench still looked for the
+schematic top level's wire loads and failed) took 31.6 minutes and 117.7 processor-minutes, and a
+run of commit 73dcd0c, which changes only documents, ended SIGNOFF PASS on all nine with the same
+figures to the last digit and took 33.9 minutes and 133.3 processor-minutes, so the machine's speed
+moved by about 8% between those runs. The longest single bench, the ladder with tsc_phase_gen in
+d_cosim at 6 and 10 cycles (about 11 processor-minutes at tt, two runs one after
 the other), sets the wall time of the spec rows: signoff starts the benches in the order of their
 first rows, locked rows first, so the ladder's d_cosim rows lead the project's rows. With five
 blocks drawn the same work took 128.3 to 151.4 processor-minutes (commits 5220279 and 718c235, the
@@ -481,8 +484,8 @@ a larger netlist; what paid for them is the step record of the trim, range and t
 now holds 40 held samples after the step instead of 64. Over the 92 step records of the run of
 commit 718c235, 40 samples read fc within 0.013% of 64, Q within 0.003 and the centre gain within
 0.007 dB, and the 25 trim runs (three corners, four supply and temperature crossings at each, and
-ten samples), the largest share of processor time, are a third shorter. On a 2-core machine 123
-processor-minutes need at least 62 minutes of wall time, inside CI's 120-minute limit.
+ten samples), the largest share of processor time, are a third shorter. On a 2-core machine 123 to
+133 processor-minutes need at least 62 to 67 minutes of wall time, inside CI's 120-minute limit.
 
 Outside CI, `make crossings` ran the shortest bench of tsc_gm, tsc_buf, tsc_dump, tsc_int1, tsc_int2
 and tsc_dac at the four crossings of the ranges on the schematic (commit 58bbb9c, with the
