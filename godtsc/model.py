@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimulationError, adapt_header, own_levels, run_deck
+from .spice import SimulationError, adapt_header, number, own_levels, run_deck
 from .fit import fit_step
 from .trim import DEFAULT_CODE, search
 
@@ -88,14 +88,11 @@ ROUTED = {"u1": (("tsc_int1", "u1"), ("tsc_sum", "u1")),
           "v1": (("tsc_int1", "v1"), ("tsc_int2", "v1"), ("tsc_sum", "v1")),
           "v2": (("tsc_int1", "v2"), ("tsc_int2", "v2")),
           "out": (("tsc_sh", "out"),)}
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
 def _farads(text):
-    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpfa])?f?", text.lower())
-    if found is None:
-        raise SimulationError(f"the capacitor value '{text}' can't be read")
-    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+    try:
+        return number(text)
+    except ValueError:
+        raise SimulationError(f"the capacitor value '{text}' can't be read") from None
 
 
 def _net_capacitance(body, net):

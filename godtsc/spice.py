@@ -15,7 +15,8 @@ STEP_AT = 21e-6
 STEP_EDGE = 100e-9
 LEAD_IN = 1
 # A step run holds 8 samples before the step and 40 after. Over the 92 step records of a whole
-# sign-off run, 40 samples read fc within 0.013% of 64, Q within 0.003 and the gain within 0.007 dB.
+# sign-off run (the clean-clone CI run of commit 718c235), 40 samples read fc within 0.013% of 64, Q
+# within 0.003 and the gain within 0.007 dB.
 STEP_BEFORE = 8
 STEP_AFTER = 40
 MAX_STEP = 0.5e-6
@@ -34,6 +35,19 @@ _FAILURE = re.compile(
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable output."""
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes a node's large perimeter as 4.92344k)."""
+    found = NUMBER.match(text)
+    if found is None:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    value, suffix = found.groups()
+    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
 def adapt_header(text, temp, vdd):

@@ -13,21 +13,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from godtsc.spice import number  # noqa: E402
+
 MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.IGNORECASE)
 JUNCTIONS = ("ad", "as", "pd", "ps")
-
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-
-
-def number(text):
-    """A SPICE number, with its scale suffix (Magic writes a node's large perimeter as 4.92344k)."""
-    found = NUMBER.match(text)
-    if found is None:
-        raise ValueError(f"'{text}' is not a SPICE number")
-    value, suffix = found.groups()
-    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
 def parameters(text):
