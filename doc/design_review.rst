@@ -334,6 +334,12 @@ a per-period model of the ladder found P1 to P5.
      - The function bench's three tones run in one transient, and CI's wall and processor time are
        written in the README against the 30-minute aim.
      - README's verification section.
+   * - M1
+     - The datasheet offered the phase-1 width as the biquad's tuning (other widths fail Q and gain)
+       and high-impedance vcm as a source's common mode.
+     - serious
+     - Biquad specified at 2 µs; vcm drives gates only.
+     - Documents only; no bench.
 
 The minor findings were taken up too. The datasheet's output offsets are the step fit's settled
 offset, not the mean of the first samples after the start. The supply current is also given at the

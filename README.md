@@ -249,7 +249,7 @@ every failure is on the pending list.
 |---|---|---|
 | in | input | signal, through the 10 kΩ source, referred to vcm |
 | out | output | held sample, valid in phase 2, driving a 2 pF next stage |
-| vcm | output | common-mode level for the signal source (about 0.95 V) |
+| vcm | output | common-mode level for the signal source (about 0.95 V). It is high impedance (a diode stack on about 120 nA) and drives gate inputs only, so a source that draws DC current from vcm needs a buffer. |
 | iref | input | 1 µA PTAT reference current, sunk by the macro |
 | phi1, phi2 | input | non-overlapping clock, 25 kHz, phase 1 high for 2 µs |
 | trim4 .. trim0 | input | static trim code, default 15 (01111) |

@@ -11,7 +11,8 @@ temperature. The filter realizes
 
 at the 25 kHz clock. Every coefficient is a ratio of transconductor fingers times τ/C, where τ is the
 phase-1 width and C the 10 pF integrating capacitor, so the centre scales with τ and with the trim
-current and the shape stays put.
+current. Q and the centre gain follow τ·gm/C as well, because the integrator loop carries a full
+period of delay, so the specified shape holds at the 2 µs phase 1 with the trimmed code.
 
 ## The macro
 
@@ -82,7 +83,7 @@ route between the blocks.
 |---|---|---|
 | in | input | signal, referred to vcm, from a source of up to 10 kΩ |
 | out | output | held sample, valid from the end of phase 1 to the next phase 1, for a next stage of up to 2 pF |
-| vcm | output | common-mode level for the signal source, 0.93 to 0.98 V |
+| vcm | output | common-mode level for the signal source, 0.93 to 0.98 V. It is high impedance (a diode stack on about 120 nA) and drives gate inputs only, so a source that draws DC current from vcm needs a buffer. |
 | iref | input | 1 µA PTAT reference current, sunk by the macro |
 | phi1, phi2 | input | non-overlapping clock, 25 kHz, phase 1 high for 2 µs, phase 2 from 3 to 39 µs |
 | trim4 .. trim0 | input | static trim code, default 15 (01111) |
@@ -102,8 +103,8 @@ route between the blocks.
 | Load on out | | 2 | | pF |
 | Input amplitude at 1 kHz for THD under -40 dBc (ss_cold, code 31) | | | 79 | mV peak |
 
-The centre frequency is proportional to the phase-1 width. A clock with a different phase 1 moves
-the centre by the same ratio, and tsc_phase_gen below makes the clock with a programmable width.
+Every figure below holds with a 2 µs phase 1. Another width moves the centre in proportion, and Q
+and the centre gain with it.
 
 ## Electrical characteristics
 
@@ -311,8 +312,9 @@ phase, and the filter's centre follows τ from the next period on.
 | width[4:0] | input | phase-1 width in master cycles, 1 to 31, 0 for the default 8; from the clk domain |
 | phi1, phi2 | output | two-phase clock for the macro's phi1 and phi2 pins |
 
-Since the centre is proportional to τ, the width gives a coarse tuning of 12.5% a cycle around the
-default, on top of the 5-bit trim.
+The biquad is specified at the default width of 8 cycles. At 6 and at 10 cycles its Q and centre
+gain fail the specification's limits, so the width is no tuning of the biquad. It is the ladder's
+tuning.
 
 <!-- logic table: typed out by tools/datasheet.py -->
 From the clean-clone CI run of commit 79e3149.
